@@ -1,0 +1,82 @@
+"""Made-up waveforms of a pattern run, for the post script's tests."""
+
+import numpy as np
+
+import pattern_plan as plan
+
+STEP = 10e-12
+SUPPLY = 1.2
+
+
+class Signals:
+    """Piecewise-linear signals on one time grid, each from its breakpoints."""
+
+    def __init__(self):
+        self.time = np.arange(0, plan.stop_time() + STEP / 2, STEP)
+        self.points = {}
+
+    def level(self, name, start):
+        self.points[name] = [(0.0, start)]
+
+    def move(self, name, when, level, edge=100e-12):
+        last = self.points[name][-1][1]
+        self.points[name] += [(when, last), (when + edge, level)]
+
+    def waves(self):
+        found = {"time": self.time}
+        for name, points in self.points.items():
+            times, levels = zip(*sorted(points, key=lambda point: point[0]))
+            found[f"v({name})"] = np.interp(self.time, times, levels)
+        return found
+
+
+def pattern_run(tail_back=0.2e-9, wwl_closing=0.5e-9, access=1.5e-9, read_delay=1.0e-9, flipped=(), late_reads=(), late_tails=()):
+    """A clean run of the plan: TAIL back and WWL below 90% at these times after the falling edge,
+    wordlines open access after the rising edge, DOUT at 50% read_delay after RWL at 50%.
+    flipped holds (cycle, bit) read back wrong; late_reads and late_tails hold (cycle, extra delay)."""
+    signals = Signals()
+    for name in ["clk", "ce", "we", "a0", "a1", "a2", "a3", *(f"din{bit}" for bit in range(plan.BITS)),
+                 *(f"dout{bit}" for bit in range(plan.BITS)), *(f"xcore.wbl{bit}" for bit in range(plan.BITS))]:
+        signals.level(name, SUPPLY if name.startswith("xcore.wbl") else 0.0)
+    for word in range(plan.WORDS):
+        signals.level(f"xcore.wwl{word}", 0.0)
+        signals.level(f"xcore.rwl{word}", 0.0)
+        signals.level(f"xcore.tail{word}", SUPPLY)
+    state = {name: 0 for name in ["ce", "we", "a0", "a1", "a2", "a3"]}
+    dout = 0
+    late, late_tail = dict(late_reads), dict(late_tails)
+    for index, (kind, word, data) in enumerate(plan.cycles()):
+        rise = plan.edge(index)
+        fall = rise + plan.HIGH
+        signals.move("clk", rise - 50e-12, SUPPLY)
+        signals.move("clk", fall - 50e-12, 0.0)
+        wanted = {"ce": int(kind != "idle"), "we": int(kind == "write"), **{f"a{bit}": word >> bit & 1 for bit in range(4)}}
+        for name, value in wanted.items():
+            if value != state[name]:
+                signals.move(name, rise + 0.5e-9, value * SUPPLY)
+                state[name] = value
+        if kind == "write":
+            signals.move(f"xcore.wwl{word}", rise + access - 50e-12, SUPPLY)
+            signals.move(f"xcore.wwl{word}", rise + access + 0.5e-9, 1.4, 0.2e-9)
+            signals.move(f"xcore.tail{word}", rise + access + 0.5e-9, 0.0)
+            # Both edges take 100 ps, so TAIL is at 90% 90 ps into its rise and WWL 10 ps into its fall.
+            signals.move(f"xcore.tail{word}", fall + tail_back + late_tail.get(index, 0.0) - 90e-12, SUPPLY)
+            signals.move(f"xcore.wwl{word}", fall, SUPPLY)
+            signals.move(f"xcore.wwl{word}", fall + wwl_closing - 10e-12, 0.0)
+            for bit in range(plan.BITS):
+                if not data >> bit & 1:
+                    signals.move(f"xcore.wbl{bit}", rise + 0.8e-9, 0.0)
+                    signals.move(f"xcore.wbl{bit}", fall + 1.5e-9, SUPPLY)
+        elif kind == "read":
+            opened = rise + access
+            signals.move(f"xcore.rwl{word}", opened - 50e-12, SUPPLY)
+            signals.move(f"xcore.rwl{word}", fall, 0.0)
+            value = data
+            for cycle, bit in flipped:
+                if cycle == index:
+                    value ^= 1 << bit
+            for bit in range(plan.BITS):
+                if (value ^ dout) >> bit & 1:
+                    signals.move(f"dout{bit}", opened + read_delay + late.get(index, 0.0) - 50e-12, SUPPLY * (value >> bit & 1))
+            dout = value
+    return signals.waves()
