@@ -88,6 +88,17 @@ def peak(time, values, start, stop):
     return float(values[inside].max())
 
 
+def mean_current(waves, source, start, stop):
+    """Mean current that a voltage source delivers between two times, in A (positive when it feeds the circuit)."""
+    time, current = waves["time"], vector(waves, f"i({source})")
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveError(f"{start:.4g} to {stop:.4g} s is no window inside the run")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(times, time, current)
+    return -float(np.trapezoid(values, times) / (stop - start))
+
+
 def logic_level(volts, supply):
     """1 above 90% of the supply, 0 below 10%, None between."""
     if volts >= 0.9 * supply:

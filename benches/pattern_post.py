@@ -2,160 +2,31 @@
 """Figures of the pattern bench, from the raw file that its deck writes."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
+import kt_access as access
 import kt_wave as wave
+import kt_drive as drive
 import pattern_plan as plan
-
-INPUTS = ["ce", "we", "a0", "a1", "a2", "a3", *(f"din{bit}" for bit in range(plan.BITS))]
-
-
-def clock_edges(waves, supply):
-    time, clk = waves["time"], wave.vector(waves, "clk")
-    rises = wave.crossings(time, clk, supply / 2, 1)
-    falls = wave.crossings(time, clk, supply / 2, -1)
-    if len(rises) < len(plan.cycles()) or len(falls) < len(plan.cycles()) - 1:
-        raise wave.WaveError(f"{len(rises)} rising CLK edges in the run, {len(plan.cycles())} expected")
-    return rises, falls
-
-
-def read_errors(waves, supply, rises):
-    """Bits read back wrong, or undecided, sampled at the next rising edge less the setup time."""
-    time, errors = waves["time"], 0
-    for index, (kind, _, expected) in enumerate(plan.cycles()):
-        if kind != "read":
-            continue
-        when = rises[index + 1] - plan.SETUP
-        for bit in range(plan.BITS):
-            level = wave.logic_level(wave.value_at(time, wave.vector(waves, f"dout{bit}"), when), supply)
-            errors += level != (expected >> bit) & 1
-    return errors
-
-
-def write_order(waves, supply, rises):
-    """The least time from TAIL back above 90% to WWL below 90%, over every write."""
-    time, least = waves["time"], None
-    for index, (kind, word, _) in enumerate(plan.cycles()):
-        if kind != "write":
-            continue
-        tail = wave.vector(waves, f"xcore.tail{word}")
-        wordline = wave.vector(waves, f"xcore.wwl{word}")
-        fell = wave.first_crossing(time, tail, 0.9 * supply, -1, rises[index], rises[index + 1])
-        back = wave.first_crossing(time, tail, 0.9 * supply, 1, rises[index], rises[index + 1])
-        closing = wave.first_crossing(time, wordline, 0.9 * supply, -1, rises[index], rises[index + 1])
-        if fell is None or back is None or closing is None:
-            raise wave.WaveError(f"write of word {word} in cycle {index}: TAIL or WWL did not switch")
-        margin = closing - back
-        least = margin if least is None else min(least, margin)
-    return least
-
-
-def after_write(waves, supply, rises):
-    """The least times from WWL below 10% to the next move of a WBL, and of an address pin."""
-    time = waves["time"]
-    bitlines = [wave.vector(waves, f"xcore.wbl{bit}") for bit in range(plan.BITS)]
-    addresses = [wave.vector(waves, f"a{bit}") for bit in range(4)]
-    to_bitline = to_address = None
-    for index, (kind, word, _) in enumerate(plan.cycles()):
-        if kind != "write":
-            continue
-        off = wave.first_crossing(time, wave.vector(waves, f"xcore.wwl{word}"), 0.1 * supply, -1, rises[index], rises[index + 1])
-        if off is None:
-            raise wave.WaveError(f"write of word {word} in cycle {index}: WWL did not fall below 10%")
-        moves = []
-        for line in bitlines:
-            settled = wave.value_at(time, line, off)
-            moves += [wave.first_crossing(time, line, settled + 0.1 * supply, 1, off),
-                      wave.first_crossing(time, line, settled - 0.1 * supply, -1, off)]
-        bitline = min((move for move in moves if move is not None), default=time[-1]) - off
-        edges = [wave.first_crossing(time, pin, supply / 2, direction, off) for pin in addresses for direction in (1, -1)]
-        address = min((edge for edge in edges if edge is not None), default=time[-1]) - off
-        to_bitline = bitline if to_bitline is None else min(to_bitline, bitline)
-        to_address = address if to_address is None else min(to_address, address)
-    return to_bitline, to_address
-
-
-def glitch(waves, rises):
-    """The highest level on a wordline that the cycle does not open."""
-    time, worst = waves["time"], 0.0
-    for index, (kind, word, _) in enumerate(plan.cycles()):
-        if kind == "idle":
-            continue
-        for line in range(plan.WORDS):
-            for net in ("wwl", "rwl"):
-                if line == word and net == ("wwl" if kind == "write" else "rwl"):
-                    continue
-                worst = max(worst, wave.peak(time, wave.vector(waves, f"xcore.{net}{line}"), rises[index], rises[index + 1]))
-    return worst
-
-
-def input_margin(waves, supply, rises):
-    """The least time from the last input edge at the core to the opened wordline at 50%."""
-    time, least = waves["time"], None
-    for index, (kind, word, _) in enumerate(plan.cycles()):
-        if kind == "idle":
-            continue
-        line = wave.vector(waves, f"xcore.{'wwl' if kind == 'write' else 'rwl'}{word}")
-        opened = wave.first_crossing(time, line, supply / 2, 1, rises[index], rises[index + 1])
-        if opened is None:
-            raise wave.WaveError(f"{kind} of word {word} in cycle {index}: the wordline did not open")
-        edges = [edge for pin in INPUTS for direction in (1, -1)
-                 if (edge := wave.first_crossing(time, wave.vector(waves, pin), supply / 2, direction, rises[index], opened + 2e-9)) is not None]
-        if edges:
-            margin = opened - max(edges)
-            least = margin if least is None else min(least, margin)
-    if least is None:
-        raise wave.WaveError("no input moved in any access cycle")
-    return least
-
-
-def read_access(waves, supply, rises):
-    """The longest time from RWL at 50% to a DOUT that changes at 50%, over every read."""
-    time, longest, previous = waves["time"], None, None
-    for index, (kind, word, expected) in enumerate(plan.cycles()):
-        if kind != "read":
-            continue
-        opened = wave.first_crossing(time, wave.vector(waves, f"xcore.rwl{word}"), supply / 2, 1, rises[index], rises[index + 1])
-        if opened is None:
-            raise wave.WaveError(f"read of word {word} in cycle {index}: RWL did not open")
-        if previous is not None:
-            for bit in range(plan.BITS):
-                if (expected ^ previous) >> bit & 1:
-                    direction = 1 if expected >> bit & 1 else -1
-                    valid = wave.first_crossing(time, wave.vector(waves, f"dout{bit}"), supply / 2, direction, opened, rises[index + 1])
-                    if valid is None:
-                        continue
-                    longest = valid - opened if longest is None else max(longest, valid - opened)
-        previous = expected
-    if longest is None:
-        raise wave.WaveError("no DOUT changed after an opened RWL")
-    return longest
-
-
-def cpu_seconds(log):
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace")) if log.is_file() else []
-    if not found:
-        raise wave.WaveError(f"{log}: no total analysis time")
-    return float(found[-1])
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     supply = float(os.environ["SIGNOFF_VDD"])
+    cycles = plan.cycles()
     waves = wave.read_raw(folder / "pattern.raw")
-    rises, _ = clock_edges(waves, supply)
-    to_bitline, to_address = after_write(waves, supply, rises)
-    wave.say("pattern", "errors", read_errors(waves, supply, rises))
-    wave.say("pattern", "t_tail_to_wwl_ns", write_order(waves, supply, rises) * 1e9)
-    wave.say("pattern", "wwl_peak_v", max(wave.vector(waves, f"xcore.wwl{word}").max() for word in range(plan.WORDS)))
+    rises, _ = access.clock_edges(waves, supply, cycles)
+    to_bitline, to_address = access.after_write(waves, supply, rises, cycles)
+    wave.say("pattern", "errors", access.read_errors(waves, supply, rises, cycles))
+    wave.say("pattern", "t_tail_to_wwl_ns", access.write_order(waves, supply, rises, cycles) * 1e9)
+    wave.say("pattern", "wwl_peak_v", max(wave.vector(waves, f"xcore.wwl{word}").max() for word in range(drive.WORDS)))
     wave.say("pattern", "t_wwl_to_bitline_ns", to_bitline * 1e9)
     wave.say("pattern", "t_wwl_to_address_ns", to_address * 1e9)
-    wave.say("pattern", "wordline_glitch_v", glitch(waves, rises))
-    wave.say("pattern", "t_input_margin_ns", input_margin(waves, supply, rises) * 1e9)
-    wave.say("pattern", "t_read_ns", read_access(waves, supply, rises) * 1e9)
-    wave.say("pattern", "cpu_s", cpu_seconds(folder / "run.log"))
+    wave.say("pattern", "wordline_glitch_v", access.glitch(waves, rises, cycles))
+    wave.say("pattern", "t_input_margin_ns", access.input_margin(waves, supply, rises, cycles) * 1e9)
+    wave.say("pattern", "t_read_ns", access.read_access(waves, supply, rises, cycles) * 1e9)
+    wave.say("pattern", "cpu_s", access.cpu_seconds(folder / "run.log"))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import numpy as np
 
+import kt_drive as drive
 import pattern_plan as plan
 
 STEP = 10e-12
@@ -35,10 +36,10 @@ def pattern_run(tail_back=0.2e-9, wwl_closing=0.5e-9, access=1.5e-9, read_delay=
     wordlines open access after the rising edge, DOUT at 50% read_delay after RWL at 50%.
     flipped holds (cycle, bit) read back wrong; late_reads and late_tails hold (cycle, extra delay)."""
     signals = Signals()
-    for name in ["clk", "ce", "we", "a0", "a1", "a2", "a3", *(f"din{bit}" for bit in range(plan.BITS)),
-                 *(f"dout{bit}" for bit in range(plan.BITS)), *(f"xcore.wbl{bit}" for bit in range(plan.BITS))]:
+    for name in ["clk", "ce", "we", "a0", "a1", "a2", "a3", *(f"din{bit}" for bit in range(drive.BITS)),
+                 *(f"dout{bit}" for bit in range(drive.BITS)), *(f"xcore.wbl{bit}" for bit in range(drive.BITS))]:
         signals.level(name, SUPPLY if name.startswith("xcore.wbl") else 0.0)
-    for word in range(plan.WORDS):
+    for word in range(drive.WORDS):
         signals.level(f"xcore.wwl{word}", 0.0)
         signals.level(f"xcore.rwl{word}", 0.0)
         signals.level(f"xcore.tail{word}", SUPPLY)
@@ -46,8 +47,8 @@ def pattern_run(tail_back=0.2e-9, wwl_closing=0.5e-9, access=1.5e-9, read_delay=
     dout = 0
     late, late_tail = dict(late_reads), dict(late_tails)
     for index, (kind, word, data) in enumerate(plan.cycles()):
-        rise = plan.edge(index)
-        fall = rise + plan.HIGH
+        rise = drive.edge(index)
+        fall = rise + drive.HIGH
         signals.move("clk", rise - 50e-12, SUPPLY)
         signals.move("clk", fall - 50e-12, 0.0)
         wanted = {"ce": int(kind != "idle"), "we": int(kind == "write"), **{f"a{bit}": word >> bit & 1 for bit in range(4)}}
@@ -63,7 +64,7 @@ def pattern_run(tail_back=0.2e-9, wwl_closing=0.5e-9, access=1.5e-9, read_delay=
             signals.move(f"xcore.tail{word}", fall + tail_back + late_tail.get(index, 0.0) - 90e-12, SUPPLY)
             signals.move(f"xcore.wwl{word}", fall, SUPPLY)
             signals.move(f"xcore.wwl{word}", fall + wwl_closing - 10e-12, 0.0)
-            for bit in range(plan.BITS):
+            for bit in range(drive.BITS):
                 if not data >> bit & 1:
                     signals.move(f"xcore.wbl{bit}", rise + 0.8e-9, 0.0)
                     signals.move(f"xcore.wbl{bit}", fall + 1.5e-9, SUPPLY)
@@ -75,8 +76,45 @@ def pattern_run(tail_back=0.2e-9, wwl_closing=0.5e-9, access=1.5e-9, read_delay=
             for cycle, bit in flipped:
                 if cycle == index:
                     value ^= 1 << bit
-            for bit in range(plan.BITS):
+            for bit in range(drive.BITS):
                 if (value ^ dout) >> bit & 1:
                     signals.move(f"dout{bit}", opened + read_delay + late.get(index, 0.0) - 50e-12, SUPPLY * (value >> bit & 1))
             dout = value
+    return signals.waves()
+
+
+def write_run(flip_time=1.0e-9, slow=(), stuck=(), lift=0.8):
+    """A clean walking-1 run: each flipped Q reaches 90% of its swing flip_time after WWL at 50%.
+    slow holds (cycle, bit, time) exceptions; stuck holds (cycle, bit) cells that never flip there."""
+    import gen_write_time as plan
+
+    signals = Signals()
+    signals.level("clk", 0.0)
+    signals.level(f"xcore.wwl{plan.WORD}", 0.0)
+    signals.level(f"xcore.xr{plan.WORD}.vt", 0.0)
+    for bit in range(drive.BITS):
+        signals.level(f"xcore.xr{plan.WORD}.xc{bit}.q", 0.0)
+    slow, stuck, before = {(cycle, bit): time for cycle, bit, time in slow}, set(stuck), 0
+    for index, (kind, _, data) in enumerate(plan.cycles()):
+        rise = drive.edge(index)
+        signals.move("clk", rise - 50e-12, SUPPLY)
+        signals.move("clk", rise + drive.HIGH - 50e-12, 0.0)
+        if kind != "write":
+            continue
+        opened = rise + 1.5e-9
+        signals.move(f"xcore.wwl{plan.WORD}", opened - 50e-12, SUPPLY)
+        signals.move(f"xcore.wwl{plan.WORD}", rise + drive.HIGH + 0.5e-9, 0.0)
+        signals.move(f"xcore.xr{plan.WORD}.vt", opened + 0.5e-9, lift)
+        signals.move(f"xcore.xr{plan.WORD}.vt", rise + drive.HIGH, 0.0)
+        for bit in range(drive.BITS):
+            wanted = data >> bit & 1
+            if wanted == before >> bit & 1 or (index, bit) in stuck:
+                continue
+            # A 1 ns edge crosses 90% (or 10%) of the swing 0.9 ns after it starts.
+            taken = slow.get((index, bit), flip_time)
+            signals.move(f"xcore.xr{plan.WORD}.xc{bit}.q", opened + taken - 0.9e-9, wanted * SUPPLY, 1e-9)
+        before = data
+        for cycle, bit in stuck:
+            if cycle == index:
+                before ^= 1 << bit
     return signals.waves()

@@ -47,6 +47,14 @@ class RawFile(unittest.TestCase):
         self.assertAlmostEqual(wave.first_crossing(time, a, 0.25, 1, 0), 1.25e-9, delta=1e-12)
         self.assertAlmostEqual(wave.value_at(time, wave.vector(waves, "b"), 3.5e-9), 0.75, delta=1e-3)
 
+    def test_mean_current(self):
+        waves = wave.read_raw(self.folder / "ramps.raw")
+        # va feeds 1 V into 1 kohm after 2 ns, and half that on average over its 1 ns ramp.
+        self.assertAlmostEqual(wave.mean_current(waves, "va", 3e-9, 10e-9), 1e-3, delta=1e-6)
+        self.assertAlmostEqual(wave.mean_current(waves, "va", 1e-9, 2e-9), 0.5e-3, delta=1e-5)
+        with self.assertRaises(wave.WaveError):
+            wave.mean_current(waves, "vb", 3e-9, 10e-9)
+
     def test_missing_file(self):
         with self.assertRaises(wave.WaveError):
             wave.read_raw(self.folder / "absent.raw")

@@ -8,6 +8,6 @@ rb b 0 1k
 .control
 set num_threads=1
 run
-write ramps.raw v(a) v(b)
+write ramps.raw v(a) v(b) i(va)
 .endc
 .end

@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+"""Writes hold_current.sp: two idle cores, one holding all 0 and one all 1, each on its own supplies."""
+
+from pathlib import Path
+
+import kt_drive as drive
+
+HERE = Path(__file__).resolve().parent
+SETTLE = 1e-6
+STOP = 2e-6
+DATA = {"zeros": 0x0000, "ones": 0xFFFF}
+
+
+def deck():
+    body = ["* controller outputs parked: clock low, CE low"]
+    body += [f"r{pin} {pin} 0 1k" for pin in ["clk", *drive.INPUTS]]
+    for index, (name, value) in enumerate(DATA.items()):
+        core = drive.core(supply=f"vdd_{name}", array_supply=f"vdda_{name}")
+        core[0] = core[0].replace("xcore", f"xcore_{name}")
+        core = [line.replace(" dout", f" dout_{name}") for line in core]
+        body += [
+            "",
+            f"* core holding all {value & 1}",
+            f"vvdd_{name} vdd_{name} 0 {{vdd}}",
+            f"vvdda_{name} vdda_{name} 0 {{vdd}}",
+            *core,
+            *(f"xload_{name}{bit} dout_{name}{bit} 0 cparasitic c=10f" for bit in range(drive.BITS)),
+            *drive.cell_states({word: value for word in range(drive.WORDS)}, f"xcore_{name}.xarray"),
+        ]
+    sources = [f"vvdd_{name}" for name in DATA] + [f"vvdda_{name}" for name in DATA]
+    return drive.deck("koktail hold current: array and periphery supplies of idle cores", "gen_hold_current.py", body,
+                      STOP, [], "hold_current.raw", max_step=10e-9, currents=sources)
+
+
+if __name__ == "__main__":
+    (HERE / "hold_current.sp").write_text("\n".join(deck()) + "\n")
