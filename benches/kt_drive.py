@@ -96,7 +96,7 @@ def cell_states(words, prefix="xcore.xarray"):
             for word, value in words.items() for bit in range(BITS)]
 
 
-def deck(title, generator, body, stop, saved, raw, include="../netlist/koktail_core.spice", max_step=100e-12, currents=()):
+def deck(title, generator, body, stop, saved, raw, include="../netlist/koktail_core.spice", max_step=0.5e-9, currents=()):
     """A whole transient deck: the core's include, the body, and a run that writes the saved node voltages
     and source currents."""
     return [
@@ -106,14 +106,14 @@ def deck(title, generator, body, stop, saved, raw, include="../netlist/koktail_c
         "",
         *body,
         "",
-        f".tran 20p {stop * 1e9:.4f}n 0 {max_step * 1e9:g}n",
+        f".tran 0.1n {stop * 1e9:.4f}n 0 {max_step * 1e9:g}n",
         ".save " + " ".join([*(f"v({name})" for name in saved), *(f"i({name})" for name in currents)]),
         "",
         ".control",
         "set num_threads=1",
         "run",
         f"write {raw}",
-        "rusage totaltime",
+        "rusage time",
         ".endc",
         ".end",
     ]

@@ -109,7 +109,7 @@ def logic_level(volts, supply):
 
 
 def say(bench, figure, value):
-    """Print a figure the way signoff reads it."""
+    """Print a figure the way signoff reads it: the bench's name is implied."""
     if value is None or not math.isfinite(value):
         raise WaveError(f"{bench}.{figure} could not be measured")
-    print(f"{bench}.{figure} = {value:.6g}")
+    print(f"{figure} = {value:.6g}")
