@@ -64,7 +64,7 @@ xc15 wbl rl 0 0 0 vdda 0 kt_bitcell
 
 * row 0 tail, wordline loads
 xmt vt0 tail0 0 0 sg13_lv_nmos w=1.0u l=0.13u ng=2 m=1
-xml vt0 tail0 vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=4 m=1
+xml vt0 tail0 vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=6 m=1
 xwvt0 vt0 0 cparasitic c=9f
 xwtail0 tail0 0 cparasitic c=1f
 xwwwl0 wwl0 0 cparasitic c=9f
@@ -142,6 +142,9 @@ meas tran dout_write_min min v(dout) from=40n to=60n
 meas tran t_wbl trig v(wen) val=$&half rise=1 targ v(wbl) val=$&v05 fall=1 td=40n
 meas tran wbl0_max max v(wbl) from=42n to=50.4n
 
+* read of the written 0, from LAT with DOUT at 1 before
+meas tran t_read0 trig v(lat) val=$&half rise=1 td=60n targ v(dout) val=$&half fall=1 td=60n
+
 * write 1, read back
 meas tran wbl1_min min v(wbl) from=80.9n to=90.4n
 meas tran t_read_after_write trig v(rwl0) val=$&half rise=1 td=100n targ v(dout) val=$&half rise=1 td=100n
@@ -155,7 +158,7 @@ meas tran s5 find v(dq) at=101n
 meas tran s6 find v(dq) at=121n
 
 * trip point, injected current, input charge
-meas tran trip when v(sot)=half rise=1
+meas tran trip find v(rlt) when v(sot)=$&half rise=1
 meas tran wbl_inj find v(wbli) at=20n
 meas tran q_wen integ i(vcwen) from=4n to=8n
 meas tran q_din integ i(vcdin) from=4n to=8n
@@ -164,6 +167,7 @@ meas tran q_lat integ i(vclat) from=4n to=8n
 
 let errors = (s1 gt half) + (s2 lt half) + (s3 lt half) + (s4 gt half) + (s5 gt half) + (s6 lt half)
 let t_read_ns = t_read*1e9
+let t_read0_ns = t_read0*1e9
 let t_read_after_write_ns = t_read_after_write*1e9
 let t_precharge_ns = t_pch*1e9
 let t_wbl_ns = t_wbl*1e9
@@ -175,6 +179,7 @@ let c_din_ff = -q_din/vsup*1e15
 let c_pchb_ff = -q_pchb/vsup*1e15
 let c_lat_ff = -q_lat/vsup*1e15
 echo t_read_ns = $&t_read_ns
+echo t_read0_ns = $&t_read0_ns
 echo rl_read0_min_v = $&rl0_min
 echo trip_v = $&trip
 echo margin_mv = $&margin_mv

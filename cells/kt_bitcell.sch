@@ -9,7 +9,7 @@ T {write side: NR returns to the row tail VT} 180 -250 0 0 0.3 0.3 {}
 T {weak, so a 1 on Q trips it low} -150 -140 0 0 0.2 0.2 {}
 T {read current, no wider (leaks)} -150 20 0 0 0.2 0.2 {}
 T {weak, loses to NW writing 0} 230 -140 0 0 0.2 0.2 {}
-T {small, feeds Q from the lifted VT} 230 20 0 0 0.2 0.2 {}
+T {long, so NW holds a written 0 against the lifted VT} 230 20 0 0 0.2 0.2 {}
 T {strong write access} 440 -40 0 0 0.2 0.2 {}
 T {weaker than NL, read cannot flip} -560 0 0 0 0.2 0.2 {}
 N -180 -70 -180 -30 {lab=QB}
@@ -34,7 +34,7 @@ C {devices/iopin.sym} -450 -290 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -100 0 0 {name=MPL l=0.26u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 0 {name=MNL l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 1 {name=MPR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 1 {name=MNR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 1 {name=MNR l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -50 0 0 {name=MNW l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -50 0 0 {name=MNRD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -180 -160 0 0 {name=l1 lab=VDDA}
