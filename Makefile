@@ -4,10 +4,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/koktail.toml
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 LEAVES := kt_bitcell kt_predec kt_wldrv kt_boost kt_phase kt_precharge kt_sense kt_wdrv
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists pattern signoff test clean
+.PHONY: all netlists pattern signoff test write-time-sf write-margin clean
 
 all: netlists
 
@@ -29,6 +31,17 @@ signoff: netlists
 
 test: netlists
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# Recorded runs, too long for CI. Each writes what signoff printed into runs/, failures too.
+write-time-sf: netlists
+	@mkdir -p runs
+	signoff sim $(CONFIG) write_time --corner sf_cold --samples 40 --out build/signoff/write_time_sf \
+		2>&1 | tee runs/write_time_sf_cold.txt
+
+write-margin: netlists
+	@mkdir -p runs
+	signoff sim $(CONFIG) cell_margin --corner ss_cold,sf_cold,ff_hot --out build/signoff/write_margin \
+		2>&1 | tee runs/cell_margin.txt
 
 clean:
 	rm -rf build

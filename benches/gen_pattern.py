@@ -14,16 +14,7 @@ def deck():
     saved += [f"xcore.{net}{index}" for net in ("wwl", "rwl", "tail") for index in range(drive.WORDS)]
     saved += [f"xcore.wbl{bit}" for bit in range(drive.BITS)]
     body = [
-        "* supplies",
-        "vvdd vdd 0 {vdd}",
-        "vvdda vdda 0 {vdd}",
-        "",
-        "* clock and the controller's outputs",
-        *drive.controller(plan.cycles()),
-        "",
-        "* core and its consumers",
-        *drive.core(),
-        *drive.consumers(),
+        *drive.running(plan.cycles()),
         "",
         "* every cell starts at 0",
         *drive.cell_states({word: 0 for word in range(drive.WORDS)}),

@@ -21,16 +21,7 @@ def deck():
     saved = ["clk", *drive.INPUTS, *(f"dout{bit}" for bit in range(drive.BITS))]
     saved += [f"xcore.{net}{index}" for net in ("wwl", "rwl") for index in range(drive.WORDS)]
     body = [
-        "* supplies",
-        "vvdd vdd 0 {vdd}",
-        "vvdda vdda 0 {vdd}",
-        "",
-        "* clock and the controller's outputs",
-        *drive.controller(cycles()),
-        "",
-        "* core and its consumers",
-        *drive.core(),
-        *drive.consumers(),
+        *drive.running(cycles()),
         "",
         "* one word of ones; every other cell holds 0, so nothing but the read cell pulls RL down",
         *drive.cell_states({word: 0xFFFF if word == ONES else 0 for word in range(drive.WORDS)}),

@@ -23,16 +23,7 @@ def deck():
     saved = ["clk", f"xcore.wwl{WORD}", f"xcore.tail{WORD}", f"xcore.xr{WORD}.vt"]
     saved += [f"xcore.xr{WORD}.xc{bit}.q" for bit in range(drive.BITS)]
     body = [
-        "* supplies",
-        "vvdd vdd 0 {vdd}",
-        "vvdda vdda 0 {vdd}",
-        "",
-        "* clock and the controller's outputs",
-        *drive.controller(cycles()),
-        "",
-        "* one-row slice of the core and its consumers",
-        *drive.core("koktail_slice1"),
-        *drive.consumers(),
+        *drive.running(cycles(), "koktail_slice1", "one-row slice of the core"),
         "",
         "* the row starts at 0",
         *drive.cell_states({WORD: 0}, "xcore"),

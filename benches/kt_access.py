@@ -120,9 +120,9 @@ def read_access(waves, supply, rises, cycles):
                 if (expected ^ previous) >> bit & 1:
                     direction = 1 if expected >> bit & 1 else -1
                     valid = wave.first_crossing(time, wave.vector(waves, f"dout{bit}"), supply / 2, direction, opened, rises[index + 1])
-                    if valid is None:
-                        continue
-                    longest = valid - opened if longest is None else max(longest, valid - opened)
+                    # A DOUT that never switches counts as taking the rest of the cycle.
+                    taken = (rises[index + 1] if valid is None else valid) - opened
+                    longest = taken if longest is None else max(longest, taken)
         previous = expected
     if longest is None:
         raise wave.WaveError("no DOUT changed after an opened RWL")

@@ -96,6 +96,22 @@ def cell_states(words, prefix="xcore.xarray"):
             for word, value in words.items() for bit in range(BITS)]
 
 
+def running(cycles, core_name="koktail_core", label="core"):
+    """Both supplies at vdd, the controller running the cycles, and the core with its consumers."""
+    return [
+        "* supplies",
+        "vvdd vdd 0 {vdd}",
+        "vvdda vdda 0 {vdd}",
+        "",
+        "* clock and the controller's outputs",
+        *controller(cycles),
+        "",
+        f"* {label} and its consumers",
+        *core(core_name),
+        *consumers(),
+    ]
+
+
 def deck(title, generator, body, stop, saved, raw, include="../netlist/koktail_core.spice", max_step=0.5e-9, currents=()):
     """A whole transient deck: the core's include, the body, and a run that writes the saved node voltages
     and source currents."""

@@ -1,7 +1,9 @@
 """Waveform reading and edge finding for the koktail benches' post scripts."""
 
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -113,3 +115,12 @@ def say(bench, figure, value):
     if value is None or not math.isfinite(value):
         raise WaveError(f"{bench}.{figure} could not be measured")
     print(f"{figure} = {value:.6g}")
+
+
+def post(name, measure):
+    """Run a post script: measure(run folder) prints the figures; any missing or garbled input fails it."""
+    try:
+        measure(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except (WaveError, KeyError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -2,17 +2,14 @@
 """Figures of the pattern bench, from the raw file that its deck writes."""
 
 import os
-import sys
-from pathlib import Path
 
 import kt_access as access
-import kt_wave as wave
 import kt_drive as drive
+import kt_wave as wave
 import pattern_plan as plan
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def main(folder):
     supply = float(os.environ["SIGNOFF_VDD"])
     cycles = plan.cycles()
     waves = wave.read_raw(folder / "pattern.raw")
@@ -30,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (wave.WaveError, KeyError, ValueError) as error:
-        print(f"pattern_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    wave.post("pattern_post", main)

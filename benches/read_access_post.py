@@ -2,16 +2,13 @@
 """Figures of the read-access bench."""
 
 import os
-import sys
-from pathlib import Path
 
 import gen_read_access as plan
 import kt_access as access
 import kt_wave as wave
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def main(folder):
     supply = float(os.environ["SIGNOFF_VDD"])
     cycles = plan.cycles()
     waves = wave.read_raw(folder / "read_access.raw")
@@ -22,8 +19,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (wave.WaveError, KeyError, ValueError) as error:
-        print(f"read_access_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    wave.post("read_access_post", main)

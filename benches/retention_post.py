@@ -3,8 +3,6 @@
 the array current in the hold, and both supplies at the first read."""
 
 import os
-import sys
-from pathlib import Path
 
 import gen_retention as plan
 import kt_access as access
@@ -20,8 +18,7 @@ def cell_split(waves, when):
                for word in plan.WRITTEN for bit in range(drive.BITS))
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def main(folder):
     supply = float(os.environ["SIGNOFF_VDD"])
     read_level = float(os.environ["SIGNOFF_VREAD"])
     cycles = plan.cycles()
@@ -38,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (wave.WaveError, KeyError, ValueError) as error:
-        print(f"retention_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    wave.post("retention_post", main)

@@ -2,8 +2,6 @@
 """Figures of the write-time bench: WWL at 50% to each flipped Q at 90% of its swing."""
 
 import os
-import sys
-from pathlib import Path
 
 import gen_write_time as plan
 import kt_access as access
@@ -42,8 +40,7 @@ def write_times(waves, supply, rises, cycles, word=plan.WORD):
     return slowest, errors, lowest
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def main(folder):
     supply = float(os.environ["SIGNOFF_VDD"])
     cycles = plan.cycles()
     waves = wave.read_raw(folder / "write_time.raw")
@@ -55,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (wave.WaveError, KeyError, ValueError) as error:
-        print(f"write_time_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    wave.post("write_time_post", main)

@@ -31,10 +31,12 @@ class Signals:
         return found
 
 
-def pattern_run(tail_back=0.2e-9, wwl_closing=0.5e-9, access=1.5e-9, read_delay=1.0e-9, flipped=(), late_reads=(), late_tails=()):
+def pattern_run(tail_back=0.2e-9, wwl_closing=0.5e-9, access=1.5e-9, read_delay=1.0e-9, flipped=(), late_reads=(), late_tails=(),
+                late_inputs=(), late_closings=()):
     """A clean run of the plan: TAIL back and WWL below 90% at these times after the falling edge,
     wordlines open access after the rising edge, DOUT at 50% read_delay after RWL at 50%.
-    flipped holds (cycle, bit) read back wrong; late_reads and late_tails hold (cycle, extra delay)."""
+    flipped holds (cycle, bit) read back wrong; late_reads, late_tails, late_inputs and late_closings hold
+    (cycle, extra delay) of DOUT, TAIL, the input edges and the WWL fall."""
     signals = Signals()
     for name in ["clk", "ce", "we", "a0", "a1", "a2", "a3", *(f"din{bit}" for bit in range(drive.BITS)),
                  *(f"dout{bit}" for bit in range(drive.BITS)), *(f"xcore.wbl{bit}" for bit in range(drive.BITS))]:
@@ -45,7 +47,7 @@ def pattern_run(tail_back=0.2e-9, wwl_closing=0.5e-9, access=1.5e-9, read_delay=
         signals.level(f"xcore.tail{word}", SUPPLY)
     state = {name: 0 for name in ["ce", "we", "a0", "a1", "a2", "a3"]}
     dout = 0
-    late, late_tail = dict(late_reads), dict(late_tails)
+    late, late_tail, late_input, late_closing = dict(late_reads), dict(late_tails), dict(late_inputs), dict(late_closings)
     for index, (kind, word, data) in enumerate(plan.cycles()):
         rise = drive.edge(index)
         fall = rise + drive.HIGH
@@ -54,7 +56,7 @@ def pattern_run(tail_back=0.2e-9, wwl_closing=0.5e-9, access=1.5e-9, read_delay=
         wanted = {"ce": int(kind != "idle"), "we": int(kind == "write"), **{f"a{bit}": word >> bit & 1 for bit in range(4)}}
         for name, value in wanted.items():
             if value != state[name]:
-                signals.move(name, rise + 0.5e-9, value * SUPPLY)
+                signals.move(name, rise + 0.5e-9 + late_input.get(index, 0.0), value * SUPPLY)
                 state[name] = value
         if kind == "write":
             signals.move(f"xcore.wwl{word}", rise + access - 50e-12, SUPPLY)
@@ -63,7 +65,7 @@ def pattern_run(tail_back=0.2e-9, wwl_closing=0.5e-9, access=1.5e-9, read_delay=
             # Both edges take 100 ps, so TAIL is at 90% 90 ps into its rise and WWL 10 ps into its fall.
             signals.move(f"xcore.tail{word}", fall + tail_back + late_tail.get(index, 0.0) - 90e-12, SUPPLY)
             signals.move(f"xcore.wwl{word}", fall, SUPPLY)
-            signals.move(f"xcore.wwl{word}", fall + wwl_closing - 10e-12, 0.0)
+            signals.move(f"xcore.wwl{word}", fall + wwl_closing + late_closing.get(index, 0.0) - 10e-12, 0.0)
             for bit in range(drive.BITS):
                 if not data >> bit & 1:
                     signals.move(f"xcore.wbl{bit}", rise + 0.8e-9, 0.0)

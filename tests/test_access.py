@@ -59,6 +59,14 @@ class AfterWrite(unittest.TestCase):
         self.assertAlmostEqual(to_address, 10.55e-9 - 0.58e-9, delta=2e-12)
 
 
+    def test_worst_in_both_orders(self):
+        for cycle in (1, 14):
+            waves = synthetic.pattern_run(late_closings=[(cycle, 0.4e-9)])
+            to_bitline, to_address = access.after_write(waves, SUPPLY, edges(waves), CYCLES)
+            self.assertAlmostEqual(to_bitline, 1.51e-9 - 0.98e-9, delta=2e-12)
+            self.assertAlmostEqual(to_address, 10.55e-9 - 0.98e-9, delta=2e-12)
+
+
 class Glitch(unittest.TestCase):
     def test_clean_run(self):
         self.assertAlmostEqual(access.glitch(CLEAN, edges(CLEAN), CYCLES), 0.0, delta=1e-9)
@@ -71,6 +79,15 @@ class Glitch(unittest.TestCase):
         self.assertAlmostEqual(access.glitch(waves, edges(waves), CYCLES), 0.4, delta=1e-9)
 
 
+    def test_worst_in_both_orders(self):
+        for first, second in ((3, 40), (40, 3)):
+            waves = {name: values.copy() for name, values in CLEAN.items()}
+            for cycle, level, line in ((first, 0.3, "v(xcore.rwl7)"), (second, 0.4, "v(xcore.wwl9)")):
+                inside = (CLEAN["time"] > drive.edge(cycle)) & (CLEAN["time"] < drive.edge(cycle) + 1e-9)
+                waves[line][inside] = level
+            self.assertAlmostEqual(access.glitch(waves, edges(waves), CYCLES), 0.4, delta=1e-9)
+
+
 class InputMargin(unittest.TestCase):
     def test_known_margin(self):
         self.assertAlmostEqual(access.input_margin(CLEAN, SUPPLY, edges(CLEAN), CYCLES), 0.95e-9, delta=2e-12)
@@ -78,6 +95,13 @@ class InputMargin(unittest.TestCase):
     def test_late_access_opening(self):
         waves = synthetic.pattern_run(access=0.8e-9)
         self.assertAlmostEqual(access.input_margin(waves, SUPPLY, edges(waves), CYCLES), 0.25e-9, delta=2e-12)
+
+
+    def test_worst_in_both_orders(self):
+        # Address edges move in every write cycle of the first half; a late one in either place counts.
+        for cycle in (1, 15):
+            waves = synthetic.pattern_run(late_inputs=[(cycle, 0.5e-9)])
+            self.assertAlmostEqual(access.input_margin(waves, SUPPLY, edges(waves), CYCLES), 0.45e-9, delta=2e-12)
 
 
 class ReadAccess(unittest.TestCase):
@@ -93,6 +117,12 @@ class ReadAccess(unittest.TestCase):
         for cycle in (reads[1], reads[-1]):
             waves = synthetic.pattern_run(late_reads=[(cycle, 0.5e-9)])
             self.assertAlmostEqual(access.read_access(waves, SUPPLY, edges(waves), CYCLES), 1.5e-9, delta=2e-12)
+
+
+    def test_dout_that_never_switches(self):
+        reads = [index for index, cycle in enumerate(plan.cycles()) if cycle[0] == "read"]
+        waves = synthetic.pattern_run(flipped=[(reads[3], 6)])
+        self.assertGreater(access.read_access(waves, SUPPLY, edges(waves), CYCLES), 15e-9)
 
 
 class BrokenRuns(unittest.TestCase):

@@ -1,8 +1,9 @@
 # Design notes
 
-Each entry is a failure met while designing koktail, with its cause and the fix that was kept. Figures
-are from schematic simulations, and each names the bench and corner that gave it. Benches whose name
-is not a [[bench]] of signoff/koktail.toml were scratch decks built from the same cells.
+Each entry is a failure met while designing koktail, with its cause and the fix that was kept, followed
+by the write-margin study that chose the boost and the CPU time of the benches. Figures are from
+schematic simulations, and each names the bench and corner that gave it. A scratch deck is a deck
+outside the repository built from the same cells.
 
 ## Cell and row tail
 
@@ -62,3 +63,70 @@ cycles) but put the boost peak 50 mV low, so Gear was kept.
 
 **Figures printed as `bench.figure = value` were not read.** signoff takes the bench from the
 configuration, so the post scripts print `figure = value`.
+
+## Row decoder and phase generator
+
+**The first boost capacitor was too large.** A 5 x 5 um MIM capacitor (37.5 fF) on the shared
+wordline supply VWL, which carries about 95 fF, lifted WWL to 1.55 V at tt (1.29 x VDD), so the fast
+corners would pass the 1.6 V limit. A 3.8 x 3.8 um capacitor (about 22 fF) gives 1.29 V at ss_cold and
+1.54 V at ff_hot (bench row_periph).
+
+**VWL fell below VDD when the boost ended.** The kick fell in about 50 ps, before the VDD switch had
+closed, and VWL undershot VDD by 81 mV at ss_cold and 108 mV at ff_hot. The kick now falls through a
+0.5 um pull-down, and the switch closes two inverter delays after it, which leaves 25 to 45 mV (bench
+row_periph).
+
+**The access opened late.** With delay stages of L = 0.7 um the access opened 1.82 ns after CLK at tt;
+L = 0.6 um gives 1.49 ns (bench row_periph).
+
+**The latch closed too close to the precharge.** With two delay stages behind LAT, PCHB fell only
+0.11 ns after LAT at tt. Four stages give 0.16 ns at tt and 0.11 ns at ff_hot (bench row_periph), which
+is inside what the latch tolerates (see the column periphery above).
+
+**The replica wordline fell with the real ones.** With a 1.5 um pull-down WLREP fell only 3 to 9 ps
+after the real wordlines. A 1.0 um pull-down makes it 27 to 67 ps later at every corner (bench
+row_periph).
+
+**A block bench ran its transient twice.** ngspice in batch mode ran the deck's analysis again after
+the .control block. Ending the block with `quit` halved the run time (bench row_periph).
+
+## Benches and measurements
+
+**The raw file's variable count was read from the wrong line.** Splitting the header at
+"Variables:" also matched "No. Variables:". The known-answer test of the waveform reader caught it,
+and the header is now split at the line that starts with "Variables:".
+
+## Write-margin study
+
+A 1 is written through NW alone as a source follower, so Q can rise no higher than a threshold below
+the wordline. The study compares that ceiling with the trip point of the PL/NL inverter, which must be
+crossed for the cell to flip, for two ways of raising the ceiling: the bootstrapped wordline (about
+1.21 x VDD) with a short NR, and a long, low-threshold NR with the wordline at VDD. The ceilings are
+taken with VT lifted by ML and 1 uA drawn from Q (bench cell_margin, `make write-margin`).
+
+| Corner | PL/NL trip (mV) | Ceiling, WWL at VDD (mV) | Ceiling, boosted (mV) | Margin at VDD (mV) | Margin boosted (mV) |
+|---|---|---|---|---|---|
+| tt | 540 | 717 | 869 | 177 | 328 |
+| ss_cold | 530 | 509 | 656 | -21 | 126 |
+| sf_cold | 552 | 547 | 683 | -5 | 131 |
+| ff_hot | 536 | 917 | 1078 | 381 | 542 |
+| fs_hot | 525 | 854 | 1026 | 329 | 502 |
+
+Over 40 mismatch runs at ss_cold the boosted margin was 124.6 mV on average with a sigma of 20.3 mV,
+and never below 78.8 mV. At sf_cold it was 129.8 mV (sigma 20.1 mV), at least 82.8 mV. These runs were
+scratch copies of the cell_margin deck with the kit's mismatch models and seeds 1 to 40.
+
+The long NR was tried at 0.15 um width without the boost.
+
+| NR length (um) | Margin at ss_cold / sf_cold (mV) | Cell leakage at ff_hot, Q=0 / Q=1 (nA) | 256 cells at tt, all 0 (nA) |
+|---|---|---|---|
+| 0.5 | -21 / -5 | 1.78 / 5.90 | 17.8 |
+| 1 | -23 / -10 | 2.45 / 6.35 | 36.7 |
+| 2 | -37 / -27 | 3.71 / 5.04 | 72.7 |
+| 5 | -54 / -47 | 7.36 / 3.08 | 179 |
+| 10 | -62 / -55 | 13.3 / 2.03 | 353 |
+
+No length writes a 1 without the boost, because NW sets the ceiling and the long NR's small W/L
+cancels its lower threshold. Its gate leakage also grows with its area, so 1 um already misses the
+25 nA budget at tt, 5 um misses the 150 nA limit, and 10 um draws 3.4 uA at ff_hot. We keep the boost,
+and NR is 0.5 um long only to hold written zeros low against the lifted VT.

@@ -1,0 +1,76 @@
+# koktail
+
+koktail is a 256-bit (16 words of 16 bits) retention SRAM macro for the always-on domain of a
+power-management chip, on IHP SG13G2 with sg13_lv devices. It keeps the sequencer table, trim image
+and fault log while the main rails are down. The array sits on its own rail, VDDA, which can drop to
+a retention level while the periphery stays on VDD.
+
+Every cell is a tail-gated asymmetric cell: two cross-coupled inverters, one NMOS that writes Q from
+the write bitline WBL, and one NMOS that reads QB onto a precharged read line RL. The pull-downs of
+the inverters that drive Q (NR) return to a virtual ground VT, one for each row. VT is held at VSS by
+the row's tail transistor in hold and read, and is lifted towards VDD while the row is written, so
+that NR helps the single write device raise Q. The selected write wordline is also bootstrapped above
+VDD by a MIM capacitor, since a single NMOS cannot pass a high enough 1 at the slow, cold corners.
+
+```
+              CLK CE WE                         A[3:0]
+                 |                                 |
+           +-----------+  ACCR ACCW ASSIST  +-------------+  RWL[15:0]   +----------------------+
+           | kt_phase  |------------------->| kt_rowdec   |------------->|                      |
+           |           |<-------------------| predecoders |  WWL[15:0]   |  kt_array            |
+           |           |      WLREP         | drivers     |------------->|  16 x kt_row         |
+           +-----------+                    | tail gating |  TAIL[15:0]  |  (16 x kt_bitcell,   |
+             |   |   |                      | kt_boost    |------------->|   tail MT, lift ML)  |
+             |   |   |                      +-------------+              |                      |
+             |   |   | PCHB LAT WEN                                      +----------------------+
+             |   |   |                                                     | WBL[15:0]  | RL[15:0]
+             |   |   +-------------------------------------------------+   |            |
+             |   |                                                     |   |            |
+           16 x kt_wdrv (DIN -> WBL)   16 x kt_precharge (RL)   16 x kt_sense (RL -> SO -> DOUT)
+```
+
+## Results
+
+All figures come from schematic simulations of the transistor netlists, with estimated wire loads,
+made by the benches named in the table through `signoff sim` (the bench at one corner) or
+`signoff run` (every row). No layout has been drawn yet, so nothing here is extracted.
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs the chip tools of its machine: xschem, ngspice, Python 3 with NumPy, GNU make, the
+IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one
+verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the open list, signoff/pending.
+
+## Set-up and use
+
+On a fresh machine these two commands do all the set-up. The first one runs the main job, the
+checkerboard pattern on the whole core at the typical corner; the second one runs the tests.
+
+```
+make pattern
+make test
+```
+
+`make signoff` runs every row of signoff/koktail.toml, and `.ci/run` does what CI does (netlists,
+tests, `signoff run` on every configuration in signoff/, and the open list). Runs too long for CI are
+make targets that record their output in runs/: `make write-time-sf` (the write-time walk with 40
+mismatch runs at sf_cold) and `make write-margin` (the cell's write-margin study).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | leaf cells as xschem schematics, and the SPICE above them (row, array, row decoder) |
+| netlist/ | the core, and slices of it for the mismatch and retention benches |
+| benches/ | ngspice decks, the scripts that write the regular ones, and the post scripts that measure |
+| signoff/ | the sign-off configuration, the locked limits and the open list |
+| tests/ | tests of the measurements and netlists; tests/cases holds their inputs, tests/faults the planted faults |
+| doc/ | design notes and the design review |
+
+Regular netlists and decks (cells/kt_row.spice, cells/kt_array.spice, netlist/*.spice and the decks
+of pattern, read_access, write_time, retention and hold_current) are written by the scripts beside
+them and say so in their first lines. Leaf schematics, kt_rowdec.spice and the block benches
+(cell_margin, row_periph, column_periph) are hand-written.
