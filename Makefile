@@ -42,6 +42,9 @@ write-margin: netlists
 	@mkdir -p runs
 	signoff sim $(CONFIG) cell_margin --corner ss_cold,sf_cold,ff_hot --out build/signoff/write_margin \
 		2>&1 | tee runs/cell_margin.txt
+	for corner in ss_cold sf_cold ff_hot; do \
+		echo "== $$corner"; grep -E '^[a-z_0-9]+ = ' build/signoff/write_margin/spec/cell_margin/$$corner/run.log; \
+	done | tee -a runs/cell_margin.txt
 
 clean:
 	rm -rf build

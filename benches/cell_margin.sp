@@ -487,75 +487,75 @@ let mv = 1000
 let ns = 1e9
 let na = 1e9
 let value = trip_write * mv
-echo "cell_margin.trip_mv = $&value"
+echo "trip_mv = $&value"
 let value = ceiling_plain * mv
-echo "cell_margin.ceiling_vdd_mv = $&value"
+echo "ceiling_vdd_mv = $&value"
 let value = ceiling_boost * mv
-echo "cell_margin.ceiling_boost_mv = $&value"
+echo "ceiling_boost_mv = $&value"
 let value = (ceiling_plain - trip_write) * mv
-echo "cell_margin.margin_vdd_mv = $&value"
+echo "margin_vdd_mv = $&value"
 let value = (ceiling_boost - trip_write) * mv
-echo "cell_margin.margin_boost_mv = $&value"
+echo "margin_boost_mv = $&value"
 let value = vt_plain * mv
-echo "cell_margin.vt_vdd_mv = $&value"
+echo "vt_vdd_mv = $&value"
 let value = vt_boost * mv
-echo "cell_margin.vt_boost_mv = $&value"
+echo "vt_boost_mv = $&value"
 let value = q_zero_plain * mv
-echo "cell_margin.q_zero_vdd_mv = $&value"
+echo "q_zero_vdd_mv = $&value"
 let value = q_zero_boost * mv
-echo "cell_margin.q_zero_boost_mv = $&value"
+echo "q_zero_boost_mv = $&value"
 let value = (ceiling_long0u5 - trip_write) * mv
-echo "cell_margin.long_nr_0u5_margin_mv = $&value"
+echo "long_nr_0u5_margin_mv = $&value"
 let value = (ceiling_long1u - trip_write) * mv
-echo "cell_margin.long_nr_1u_margin_mv = $&value"
+echo "long_nr_1u_margin_mv = $&value"
 let value = (ceiling_long2u - trip_write) * mv
-echo "cell_margin.long_nr_2u_margin_mv = $&value"
+echo "long_nr_2u_margin_mv = $&value"
 let value = (ceiling_long5u - trip_write) * mv
-echo "cell_margin.long_nr_5u_margin_mv = $&value"
+echo "long_nr_5u_margin_mv = $&value"
 let value = (ceiling_long10u - trip_write) * mv
-echo "cell_margin.long_nr_10u_margin_mv = $&value"
+echo "long_nr_10u_margin_mv = $&value"
 
 let value = trip_read * mv
-echo "cell_margin.read_trip_mv = $&value"
+echo "read_trip_mv = $&value"
 let value = bump * mv
-echo "cell_margin.read_bump_mv = $&value"
+echo "read_bump_mv = $&value"
 let value = (trip_read - bump) * mv
-echo "cell_margin.read_margin_mv = $&value"
+echo "read_margin_mv = $&value"
 let value = q_read * mv
-echo "cell_margin.read_q_min_mv = $&value"
+echo "read_q_min_mv = $&value"
 
 let value = (t_one - t_wwl) * ns
-echo "cell_margin.t_write_one_ns = $&value"
+echo "t_write_one_ns = $&value"
 let value = (t_zero - t_wwl) * ns
-echo "cell_margin.t_write_zero_ns = $&value"
+echo "t_write_zero_ns = $&value"
 let value = (t_flip - t_wwl) * ns
-echo "cell_margin.t_write_flip_ns = $&value"
+echo "t_write_flip_ns = $&value"
 let value = (t_flip_last - t_wwl) * ns
-echo "cell_margin.t_write_flip_last_ns = $&value"
+echo "t_write_flip_last_ns = $&value"
 let value = vt_one * mv
-echo "cell_margin.vt_lone_one_mv = $&value"
+echo "vt_lone_one_mv = $&value"
 let value = vt_zero * mv
-echo "cell_margin.vt_lone_zero_mv = $&value"
+echo "vt_lone_zero_mv = $&value"
 let value = vt_flip * mv
-echo "cell_margin.vt_flip_mv = $&value"
+echo "vt_flip_mv = $&value"
 let value = q_zero_one * mv
-echo "cell_margin.q_zero_lone_one_mv = $&value"
+echo "q_zero_lone_one_mv = $&value"
 let value = q_zero_zero * mv
-echo "cell_margin.q_zero_lone_zero_mv = $&value"
+echo "q_zero_lone_zero_mv = $&value"
 let value = q_zero_flip * mv
-echo "cell_margin.q_zero_flip_mv = $&value"
+echo "q_zero_flip_mv = $&value"
 let value = q_one_flip * mv
-echo "cell_margin.q_one_flip_min_mv = $&value"
+echo "q_one_flip_min_mv = $&value"
 let value = (t_vt_low - t_tail) * 1e12
-echo "cell_margin.t_vt_reset_ps = $&value"
+echo "t_vt_reset_ps = $&value"
 let value = (t_wwl_fall - t_tail) * ns
-echo "cell_margin.t_tail_to_wwl_ns = $&value"
+echo "t_tail_to_wwl_ns = $&value"
 let value = q_zero_fall * mv
-echo "cell_margin.q_zero_wwl_fall_mv = $&value"
+echo "q_zero_wwl_fall_mv = $&value"
 let value = q_zero_after * mv
-echo "cell_margin.q_zero_after_mv = $&value"
+echo "q_zero_after_mv = $&value"
 let value = q_one_after * mv
-echo "cell_margin.q_one_after_mv = $&value"
+echo "q_one_after_mv = $&value"
 
 * a 1 must stay above half its rail and a 0 below it
 let errors = 0
@@ -571,7 +571,7 @@ end
 if h85_high_one < 0.425
   let errors = errors + 1
 end
-echo "cell_margin.hold_0v85_errors = $&errors"
+echo "hold_0v85_errors = $&errors"
 let errors = 0
 if h70_low_zero > 0.35
   let errors = errors + 1
@@ -585,47 +585,47 @@ end
 if h70_high_one < 0.35
   let errors = errors + 1
 end
-echo "cell_margin.hold_0v7_errors = $&errors"
+echo "hold_0v7_errors = $&errors"
 let worst = h70_low_zero
 if h70_high_zero > worst
   let worst = h70_high_zero
 end
 let value = worst * mv
-echo "cell_margin.hold_0v7_zero_mv = $&value"
+echo "hold_0v7_zero_mv = $&value"
 let worst = h70_low_one
 if h70_high_one < worst
   let worst = h70_high_one
 end
 let value = worst * mv
-echo "cell_margin.hold_0v7_one_mv = $&value"
+echo "hold_0v7_one_mv = $&value"
 
 let value = i_zero * na
-echo "cell_margin.leak_zero_na = $&value"
+echo "leak_zero_na = $&value"
 let value = i_one * na
-echo "cell_margin.leak_one_na = $&value"
+echo "leak_one_na = $&value"
 let value = 256 * i_zero * na
-echo "cell_margin.leak_array_zero_na = $&value"
+echo "leak_array_zero_na = $&value"
 let value = 256 * i_one * na
-echo "cell_margin.leak_array_one_na = $&value"
+echo "leak_array_one_na = $&value"
 let value = i_long_zero0u5 * na
-echo "cell_margin.long_nr_0u5_leak_zero_na = $&value"
+echo "long_nr_0u5_leak_zero_na = $&value"
 let value = i_long_one0u5 * na
-echo "cell_margin.long_nr_0u5_leak_one_na = $&value"
+echo "long_nr_0u5_leak_one_na = $&value"
 let value = i_long_zero1u * na
-echo "cell_margin.long_nr_1u_leak_zero_na = $&value"
+echo "long_nr_1u_leak_zero_na = $&value"
 let value = i_long_one1u * na
-echo "cell_margin.long_nr_1u_leak_one_na = $&value"
+echo "long_nr_1u_leak_one_na = $&value"
 let value = i_long_zero2u * na
-echo "cell_margin.long_nr_2u_leak_zero_na = $&value"
+echo "long_nr_2u_leak_zero_na = $&value"
 let value = i_long_one2u * na
-echo "cell_margin.long_nr_2u_leak_one_na = $&value"
+echo "long_nr_2u_leak_one_na = $&value"
 let value = i_long_zero5u * na
-echo "cell_margin.long_nr_5u_leak_zero_na = $&value"
+echo "long_nr_5u_leak_zero_na = $&value"
 let value = i_long_one5u * na
-echo "cell_margin.long_nr_5u_leak_one_na = $&value"
+echo "long_nr_5u_leak_one_na = $&value"
 let value = i_long_zero10u * na
-echo "cell_margin.long_nr_10u_leak_zero_na = $&value"
+echo "long_nr_10u_leak_zero_na = $&value"
 let value = i_long_one10u * na
-echo "cell_margin.long_nr_10u_leak_one_na = $&value"
+echo "long_nr_10u_leak_one_na = $&value"
 .endc
 .end

@@ -17,14 +17,15 @@ rule from the fix written into its line there.
      - Fix
      - Covered by
    * - R1
-     - A 1 cannot be written at ss_cold or sf_cold through NW alone. Q stops near 0.44 V, a source
-       follower below a wordline at VDD, while the PL/NL inverter trips near 0.52 V.
+     - A 1 cannot be written at ss_cold or sf_cold through NW alone. As a source follower below a
+       wordline at VDD, Q stops at 509 mV at ss_cold while the PL/NL inverter trips at 530 mV
+       (bench cell_margin, with VT lifted).
      - fatal
      - Each row drives VT with a tail MT and a lift ML on TAIL, so NR feeds Q while the row is
        written. The selected WWL is bootstrapped by a MIM capacitor. TAIL rises before WWL falls.
-     - Bench cell_margin at ss_cold and sf_cold (ceiling against trip, leakage at ff_hot);
-       row write_time_mc; rows pattern and pattern_tail_order at every corner;
-       row pattern_boost_peak.
+     - Bench cell_margin at ss_cold, sf_cold and ff_hot (``make write-margin``: ceiling against
+       trip, leakage of the long NR); row write_time_mc; rows pattern and pattern_tail_order at every
+       corner; row pattern_boost_peak.
    * - R2
      - The checkerboard is not the worst word. Rewriting 0x0000 as 0x0001 loads VT with fifteen NRs
        of cells held at 0.

@@ -35,7 +35,41 @@ All figures come from schematic simulations of the transistor netlists, with est
 made by the benches named in the table through `signoff sim` (the bench at one corner) or
 `signoff run` (every row). No layout has been drawn yet, so nothing here is extracted.
 
-RESULTS_TABLE
+Rows of the specification (signoff/koktail.limits.toml). Each figure is the worst over the corners
+or mismatch runs named, from `signoff sim signoff/koktail.toml BENCH --corner CORNER`.
+
+| Row | Limit | Figure | Where | Bench | Netlist |
+|---|---|---|---|---|---|
+| pattern_tt | 0 bits wrong | 0 | tt | pattern | schematic |
+| pattern | 0 bits wrong, extracted array | 0 | all five corners | pattern | schematic (no layout yet) |
+| read_access | at most 6 ns, extracted array | 0.62 ns | ss_cold | read_access | schematic (no layout yet) |
+| write_time_mc | at most 3 ns in 40 mismatch runs | 1.80 ns (1.26 to 1.80 ns, sigma 0.12 ns) | ss_cold, 40 runs | write_time | schematic |
+| retention | 0 bits wrong after a hold at 0.85 V | 0 | all five corners | retention | schematic |
+| retention_mc | 0 bits wrong after a hold at 0.85 V, 40 mismatch runs | RETENTION_MC | ff_hot, 40 runs | retention | schematic |
+| hold_current_tt | at most 150 nA | 17.8 nA | tt | hold_current | schematic |
+| hold_current_ff | at most 4 uA | 1.51 uA | ff_hot | hold_current | schematic |
+| model_read_access | within 15% | not built | | | model |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | | |
+| flow_setup_slack, flow_hold_slack, flow_route | no negative slack, no violation | not built | | | |
+| retention_0v7 (stretch) | 0 bits wrong after a hold at 0.7 V | 0 | all five corners | retention | schematic |
+| hold_current_60na (stretch) | at most 60 nA | 17.8 nA | tt | hold_current | schematic |
+
+Rows of our own, from the design review (signoff/koktail.toml), all from bench pattern on the
+schematic, worst over the five corners:
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| pattern_tail_order: TAIL above 90% before WWL below 90% | at least 0 ns | 0.42 ns | ff_hot |
+| pattern_boost_peak: highest boosted WWL | at most 1.6 V | 1.58 V | fs_hot |
+| pattern_bitline_after_wordline: WWL below 10% before WBL moves | at least 0 ns | 0.45 ns | ff_hot |
+| pattern_address_after_wordline: WWL below 10% before the next address | at least 0 ns | 9.15 ns | ss_cold |
+| pattern_input_margin: wordline opens after the last input edge | at least 0 ns | 0.94 ns | ff_hot |
+| pattern_wordline_glitch: highest level on an unopened wordline | at most 0.2 V | 14 mV | ff_hot |
+| retention_supplies: VDDA at the retention read-back | 1.07 to 1.09 V | 1.08 V | all five corners |
+
+The whole macro draws 38.5 nA in standby at tt (VDD and VDDA, all zeros) and 2.80 uA at ff_hot (all
+ones), from bench hold_current. The read access time inside the pattern run is 0.62 ns at ss_cold and
+0.25 ns at ff_hot (pattern.t_read_ns).
 
 ## Tools
 

@@ -130,3 +130,21 @@ No length writes a 1 without the boost, because NW sets the ceiling and the long
 cancels its lower threshold. Its gate leakage also grows with its area, so 1 um already misses the
 25 nA budget at tt, 5 um misses the 150 nA limit, and 10 um draws 3.4 uA at ff_hot. We keep the boost,
 and NR is 0.5 um long only to hold written zeros low against the lifted VT.
+
+## CPU time of a CI run
+
+Every run uses one ngspice thread. The times are the run times of `signoff sim` on this machine,
+for the benches as they stand; pattern.cpu_s gives the analysis time of each pattern run.
+
+| Runs | Count | Minutes each | CPU minutes |
+|---|---|---|---|
+| pattern, whole core, 65 cycles | 5 | 15.5 to 17.7 | 82 |
+| read_access, whole core, 4 cycles | 1 | 1.2 | 1 |
+| write_time_mc, one-row slice, 18 cycles | 40 | 1.8 | 73 |
+| retention and its stretch row, two-row slice | 10 | 0.9 | 9 |
+| retention_mc, two-row slice | 40 | 0.9 | 36 |
+| hold_current, two idle cores | 2 | 1.5 | 3 |
+| planted fault long_nr (hold_current at tt) | 1 | 1.5 | 2 |
+
+That is about 206 CPU-minutes, or 26 minutes on 8 cores if the five pattern runs start first, since
+each of them alone takes up to 18 minutes. On 2 cores the run takes close to two hours.
