@@ -35,13 +35,15 @@ test: netlists
 # Recorded runs, too long for CI. Each writes what signoff printed into runs/, failures too.
 write-time-sf: netlists
 	@mkdir -p runs
+	@echo "# Written by make write-time-sf: bench write_time, 40 mismatch runs at sf_cold, schematic" > runs/write_time_sf_cold.txt
 	signoff sim $(CONFIG) write_time --corner sf_cold --samples 40 --out build/signoff/write_time_sf \
-		2>&1 | tee runs/write_time_sf_cold.txt
+		2>&1 | tee -a runs/write_time_sf_cold.txt
 
 write-margin: netlists
 	@mkdir -p runs
+	@echo "# Written by make write-margin: bench cell_margin at ss_cold, sf_cold and ff_hot, schematic" > runs/cell_margin.txt
 	signoff sim $(CONFIG) cell_margin --corner ss_cold,sf_cold,ff_hot --out build/signoff/write_margin \
-		2>&1 | tee runs/cell_margin.txt
+		2>&1 | tee -a runs/cell_margin.txt
 	for corner in ss_cold sf_cold ff_hot; do \
 		echo "== $$corner"; grep -E '^[a-z_0-9]+ = ' build/signoff/write_margin/spec/cell_margin/$$corner/run.log; \
 	done | tee -a runs/cell_margin.txt

@@ -1,8 +1,8 @@
 Design review of the plan
 =========================
 
-The plan of koktail was reviewed before the first circuit was drawn, by reading it against the
-requirements and working concrete cases through it by hand. Each finding below is a case that failed
+Before the first circuit was drawn, the plan of koktail was read against the requirements and
+concrete cases were worked through it by hand. Each finding below is a case that failed
 on the plan, with what was changed and where the project checks it now. A second reading of the plan
 added the cases C1 to C3. "Not built yet" means that the part is still on signoff/pending, with the
 rule from the fix written into its line there.

@@ -45,7 +45,7 @@ or mismatch runs named, from `signoff sim signoff/koktail.toml BENCH --corner CO
 | read_access | at most 6 ns, extracted array | 0.62 ns | ss_cold | read_access | schematic (no layout yet) |
 | write_time_mc | at most 3 ns in 40 mismatch runs | 1.80 ns (1.26 to 1.80 ns, sigma 0.12 ns) | ss_cold, 40 runs | write_time | schematic |
 | retention | 0 bits wrong after a hold at 0.85 V | 0 | all five corners | retention | schematic |
-| retention_mc | 0 bits wrong after a hold at 0.85 V, 40 mismatch runs | RETENTION_MC | ff_hot, 40 runs | retention | schematic |
+| retention_mc | 0 bits wrong after a hold at 0.85 V, 40 mismatch runs | 0 | ff_hot, 40 runs | retention | schematic |
 | hold_current_tt | at most 150 nA | 17.8 nA | tt | hold_current | schematic |
 | hold_current_ff | at most 4 uA | 1.51 uA | ff_hot | hold_current | schematic |
 | model_read_access | within 15% | not built | | | model |
@@ -67,7 +67,8 @@ schematic, worst over the five corners:
 | pattern_wordline_glitch: highest level on an unopened wordline | at most 0.2 V | 14 mV | ff_hot |
 | retention_supplies: VDDA at the retention read-back | 1.07 to 1.09 V | 1.08 V | all five corners |
 
-The whole macro draws 38.5 nA in standby at tt (VDD and VDDA, all zeros) and 2.80 uA at ff_hot (all
+The same write-time walk at sf_cold, 40 mismatch runs, gives at most 1.03 ns (runs/write_time_sf_cold.txt,
+from `make write-time-sf`). The whole macro draws 38.5 nA in standby at tt (VDD and VDDA, all zeros) and 2.80 uA at ff_hot (all
 ones), from bench hold_current. The read access time inside the pattern run is 0.62 ns at ss_cold and
 0.25 ns at ff_hot (pattern.t_read_ns).
 
@@ -106,5 +107,5 @@ mismatch runs at sf_cold) and `make write-margin` (the cell's write-margin study
 
 Regular netlists and decks (cells/kt_row.spice, cells/kt_array.spice, netlist/*.spice and the decks
 of pattern, read_access, write_time, retention and hold_current) are written by the scripts beside
-them and say so in their first lines. Leaf schematics, kt_rowdec.spice and the block benches
-(cell_margin, row_periph, column_periph) are hand-written.
+them and say so in their first lines. The leaf schematics, kt_rowdec.spice and the block benches
+(cell_margin, row_periph, column_periph) have no generator and are edited directly.
