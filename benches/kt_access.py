@@ -38,10 +38,13 @@ def write_order(waves, supply, rises, cycles):
         tail = wave.vector(waves, f"xcore.tail{word}")
         wordline = wave.vector(waves, f"xcore.wwl{word}")
         fell = wave.first_crossing(time, tail, 0.9 * supply, -1, rises[index], rises[index + 1])
-        back = wave.first_crossing(time, tail, 0.9 * supply, 1, rises[index], rises[index + 1])
-        closing = wave.first_crossing(time, wordline, 0.9 * supply, -1, rises[index], rises[index + 1])
-        if fell is None or back is None or closing is None:
+        back = None if fell is None else wave.first_crossing(time, tail, 0.9 * supply, 1, fell, rises[index + 1])
+        # The last fall through 90% is the wordline closing, whatever it did while boosted.
+        closings = wave.crossings(time, wordline, 0.9 * supply, -1)
+        closings = closings[(closings > rises[index]) & (closings < rises[index + 1])]
+        if back is None or not closings.size:
             raise wave.WaveError(f"write of word {word} in cycle {index}: TAIL or WWL did not switch")
+        closing = float(closings[-1])
         margin = closing - back
         least = margin if least is None else min(least, margin)
     return least
@@ -119,9 +122,10 @@ def read_access(waves, supply, rises, cycles):
             for bit in range(drive.BITS):
                 if (expected ^ previous) >> bit & 1:
                     direction = 1 if expected >> bit & 1 else -1
-                    valid = wave.first_crossing(time, wave.vector(waves, f"dout{bit}"), supply / 2, direction, opened, rises[index + 1])
+                    # A falling DOUT can follow the latch before RWL is at 50%, which counts as no delay.
                     # A DOUT that never switches counts as taking the rest of the cycle.
-                    taken = (rises[index + 1] if valid is None else valid) - opened
+                    valid = wave.first_crossing(time, wave.vector(waves, f"dout{bit}"), supply / 2, direction, rises[index], rises[index + 1])
+                    taken = max((rises[index + 1] if valid is None else valid) - opened, 0.0)
                     longest = taken if longest is None else max(longest, taken)
         previous = expected
     if longest is None:

@@ -44,6 +44,14 @@ class WriteOrder(unittest.TestCase):
         waves = synthetic.pattern_run(tail_back=0.6e-9, wwl_closing=0.3e-9)
         self.assertAlmostEqual(access.write_order(waves, SUPPLY, edges(waves), CYCLES), -0.3e-9, delta=2e-12)
 
+    def test_dips_are_not_edges(self):
+        # A dip of TAIL before its fall, and one of WWL while boosted, leave the margin as it is.
+        waves = {name: values.copy() for name, values in CLEAN.items()}
+        time = CLEAN["time"]
+        waves["v(xcore.tail0)"][(time > drive.edge(0) + 0.6e-9) & (time < drive.edge(0) + 0.7e-9)] = 0.8
+        waves["v(xcore.wwl0)"][(time > drive.edge(0) + 5e-9) & (time < drive.edge(0) + 5.1e-9)] = 0.8
+        self.assertAlmostEqual(access.write_order(waves, SUPPLY, edges(waves), CYCLES), 0.3e-9, delta=2e-12)
+
     def test_worst_in_both_orders(self):
         for cycle in (0, 15):
             waves = synthetic.pattern_run(late_tails=[(cycle, 0.25e-9)])
@@ -118,6 +126,10 @@ class ReadAccess(unittest.TestCase):
             waves = synthetic.pattern_run(late_reads=[(cycle, 0.5e-9)])
             self.assertAlmostEqual(access.read_access(waves, SUPPLY, edges(waves), CYCLES), 1.5e-9, delta=2e-12)
 
+
+    def test_dout_ahead_of_the_wordline(self):
+        waves = synthetic.pattern_run(read_delay=-0.2e-9)
+        self.assertAlmostEqual(access.read_access(waves, SUPPLY, edges(waves), CYCLES), 0.0, delta=1e-15)
 
     def test_dout_that_never_switches(self):
         reads = [index for index, cycle in enumerate(plan.cycles()) if cycle[0] == "read"]
