@@ -36,7 +36,8 @@ made by the benches named in the table through `signoff sim` (the bench at one c
 `signoff run` (every row). No layout has been drawn yet, so nothing here is extracted.
 
 Rows of the specification (signoff/koktail.limits.toml). Each figure is the worst over the corners
-or mismatch runs named, from `signoff sim signoff/koktail.toml BENCH --corner CORNER`.
+or mismatch runs named, from one whole `signoff run signoff/koktail.toml` as CI runs it; the same
+figures came from `signoff sim signoff/koktail.toml BENCH --corner CORNER` for each bench alone.
 
 | Row | Limit | Figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|

@@ -146,5 +146,5 @@ for the benches as they stand; pattern.cpu_s gives the analysis time of each pat
 | hold_current, two idle cores | 2 | 1.5 | 3 |
 | planted fault long_nr (hold_current at tt) | 1 | 1.5 | 2 |
 
-That is about 206 CPU-minutes, or 26 minutes on 8 cores if the five pattern runs start first, since
-each of them alone takes up to 18 minutes. On 2 cores the run takes close to two hours.
+That is about 206 CPU-minutes. The whole `.ci/run` on a clean clone took 24 minutes on 8 cores, with
+180 minutes of user CPU time; on 2 cores it would take about an hour and a half.
