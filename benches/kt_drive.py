@@ -11,9 +11,9 @@ SETUP = 0.1e-9  # DOUT is sampled this long before the next rising edge
 INPUTS = ["ce", "we", "a0", "a1", "a2", "a3", *(f"din{bit}" for bit in range(BITS))]
 
 
-def edge(index, first=FIRST_EDGE):
+def edge(index):
     """The rising CLK edge of cycle index, at the source."""
-    return first + index * PERIOD
+    return FIRST_EDGE + index * PERIOD
 
 
 def checkerboard(word, inverse=False):
@@ -35,11 +35,6 @@ def levels(cycles):
     return found
 
 
-def uniform(count, first=FIRST_EDGE):
-    """Rising edges of count cycles in a row."""
-    return [edge(index, first) for index in range(count)]
-
-
 def steps(levels_by_cycle, starts):
     """PWL points of one logic level a cycle, switching LAUNCH after each rising edge."""
     points, last = [(0.0, levels_by_cycle[0])], levels_by_cycle[0]
@@ -59,19 +54,20 @@ def clock(starts):
     return points
 
 
-def source(name, node, points, high="{vdd}"):
-    """A PWL voltage source, eight points a line."""
-    words = [f"{time * 1e9:.4f}n {high if level else '0'}" for time, level in points]
+def source(name, node, points):
+    """A PWL voltage source between 0 and vdd, eight points a line."""
+    words = [f"{time * 1e9:.4f}n {'{vdd}' if level else '0'}" for time, level in points]
     rows = [" ".join(words[start:start + 8]) for start in range(0, len(words), 8)]
     return [f"{name} {node} 0 pwl(", *(f"+ {row}" for row in rows), "+ )"]
 
 
-def controller(cycles, starts=None, supply="vdd"):
-    """Sources for CLK, CE, WE, A and DIN through the kit's buffers, which stand for the controller's flops."""
-    starts = starts or uniform(len(cycles))
-    lines = [*source("vclk", "clk_source", clock(starts)), f"xbclk clk clk_source {supply} 0 sg13g2_buf_4"]
+def controller(cycles, starts=None):
+    """Sources for CLK, CE, WE, A and DIN through the kit's buffers, which stand for the controller's flops.
+    The rising edges are one a cycle unless starts gives them."""
+    starts = starts or [edge(index) for index in range(len(cycles))]
+    lines = [*source("vclk", "clk_source", clock(starts)), "xbclk clk clk_source vdd 0 sg13g2_buf_4"]
     for pin, values in levels(cycles).items():
-        lines += [*source(f"v{pin}", f"{pin}_source", steps(values, starts)), f"xb{pin} {pin} {pin}_source {supply} 0 sg13g2_buf_2"]
+        lines += [*source(f"v{pin}", f"{pin}_source", steps(values, starts)), f"xb{pin} {pin} {pin}_source vdd 0 sg13g2_buf_2"]
     return lines
 
 
@@ -84,9 +80,9 @@ def core(name="koktail_core", supply="vdd", array_supply="vdda"):
     ]
 
 
-def consumers(supply="vdd"):
+def consumers():
     """DOUT loads: a flop input and its wire each."""
-    lines = [f"xload{bit} dout_load{bit} dout{bit} {supply} 0 sg13g2_buf_1" for bit in range(BITS)]
+    lines = [f"xload{bit} dout_load{bit} dout{bit} vdd 0 sg13g2_buf_1" for bit in range(BITS)]
     return lines + [f"xwload{bit} dout_load{bit} 0 cparasitic c=2f" for bit in range(BITS)]
 
 
