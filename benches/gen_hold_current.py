@@ -14,7 +14,7 @@ DATA = {"zeros": 0x0000, "ones": 0xFFFF}
 def deck():
     body = ["* controller outputs parked: clock low, CE low"]
     body += [f"r{pin} {pin} 0 1k" for pin in ["clk", *drive.INPUTS]]
-    for index, (name, value) in enumerate(DATA.items()):
+    for name, value in DATA.items():
         core = drive.core(supply=f"vdd_{name}", array_supply=f"vdda_{name}")
         core[0] = core[0].replace("xcore", f"xcore_{name}")
         core = [line.replace(" dout", f" dout_{name}") for line in core]

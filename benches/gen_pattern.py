@@ -20,7 +20,7 @@ def deck():
         *drive.cell_states({word: 0 for word in range(drive.WORDS)}),
     ]
     return drive.deck("koktail pattern: checkerboard and inverse written and read at 50 MHz", "gen_pattern.py",
-                      body, plan.stop_time(), saved, "pattern.raw")
+                      body, drive.stop_time(plan.cycles()), saved, "pattern.raw")
 
 
 if __name__ == "__main__":

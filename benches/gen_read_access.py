@@ -13,10 +13,6 @@ def cycles():
     return [("read", ZEROS, 0), ("read", ONES, 0xFFFF), ("read", ZEROS, 0), ("idle", ZEROS, 0)]
 
 
-def stop_time():
-    return drive.edge(len(cycles()) - 1) + 2e-9
-
-
 def deck():
     saved = ["clk", *drive.INPUTS, *(f"dout{bit}" for bit in range(drive.BITS))]
     saved += [f"xcore.{net}{index}" for net in ("wwl", "rwl") for index in range(drive.WORDS)]
@@ -26,7 +22,7 @@ def deck():
         "* one word of ones; every other cell holds 0, so nothing but the read cell pulls RL down",
         *drive.cell_states({word: 0xFFFF if word == ONES else 0 for word in range(drive.WORDS)}),
     ]
-    return drive.deck("koktail read access: RWL at 50% to DOUT at 50%", "gen_read_access.py", body, stop_time(),
+    return drive.deck("koktail read access: RWL at 50% to DOUT at 50%", "gen_read_access.py", body, drive.stop_time(cycles()),
                       saved, "read_access.raw")
 
 

@@ -15,10 +15,6 @@ def cycles():
     return plan + [("write", WORD, 0), ("idle", WORD, 0)]
 
 
-def stop_time():
-    return drive.edge(len(cycles()) - 1) + 2e-9
-
-
 def deck():
     saved = ["clk", f"xcore.wwl{WORD}", f"xcore.tail{WORD}", f"xcore.xr{WORD}.vt"]
     saved += [f"xcore.xr{WORD}.xc{bit}.q" for bit in range(drive.BITS)]
@@ -28,7 +24,7 @@ def deck():
         "* the row starts at 0",
         *drive.cell_states({WORD: 0}, "xcore"),
     ]
-    return drive.deck("koktail write time: a single 1 walked over zeros", "gen_write_time.py", body, stop_time(),
+    return drive.deck("koktail write time: a single 1 walked over zeros", "gen_write_time.py", body, drive.stop_time(cycles()),
                       saved, "write_time.raw", "../netlist/koktail_slices.spice")
 
 

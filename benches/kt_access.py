@@ -8,12 +8,13 @@ import kt_wave as wave
 
 
 def clock_edges(waves, supply, cycles):
+    """The rising CLK edges at the core, after checking that the run holds every cycle."""
     time, clk = waves["time"], wave.vector(waves, "clk")
     rises = wave.crossings(time, clk, supply / 2, 1)
     falls = wave.crossings(time, clk, supply / 2, -1)
     if len(rises) < len(cycles) or len(falls) < len(cycles) - 1:
         raise wave.WaveError(f"{len(rises)} rising CLK edges in the run, {len(cycles)} expected")
-    return rises, falls
+    return rises
 
 
 def read_errors(waves, supply, rises, cycles):

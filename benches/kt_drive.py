@@ -16,6 +16,11 @@ def edge(index):
     return FIRST_EDGE + index * PERIOD
 
 
+def stop_time(cycles):
+    """The end of a run of uniform cycles: just after the last rising edge."""
+    return edge(len(cycles) - 1) + 2e-9
+
+
 def checkerboard(word, inverse=False):
     value = sum(1 << bit for bit in range(BITS) if (word + bit) % 2 == 0)
     return value ^ 0xFFFF if inverse else value

@@ -1,6 +1,6 @@
 """The cycles of the pattern bench: the checkerboard written and read, then its inverse."""
 
-from kt_drive import WORDS, checkerboard, edge
+from kt_drive import WORDS, checkerboard
 
 
 def cycles():
@@ -11,7 +11,3 @@ def cycles():
         plan += [("read", word, checkerboard(word, inverse)) for word in range(WORDS)]
     plan.append(("idle", 0, 0))
     return plan
-
-
-def stop_time():
-    return edge(len(cycles()) - 1) + 2e-9

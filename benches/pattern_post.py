@@ -13,7 +13,7 @@ def main(folder):
     supply = float(os.environ["SIGNOFF_VDD"])
     cycles = plan.cycles()
     waves = wave.read_raw(folder / "pattern.raw")
-    rises, _ = access.clock_edges(waves, supply, cycles)
+    rises = access.clock_edges(waves, supply, cycles)
     to_bitline, to_address = access.after_write(waves, supply, rises, cycles)
     wave.say("pattern", "errors", access.read_errors(waves, supply, rises, cycles))
     wave.say("pattern", "t_tail_to_wwl_ns", access.write_order(waves, supply, rises, cycles) * 1e9)

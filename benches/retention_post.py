@@ -23,7 +23,7 @@ def main(folder):
     read_level = float(os.environ["SIGNOFF_VREAD"])
     cycles = plan.cycles()
     waves = wave.read_raw(folder / "retention.raw")
-    rises, _ = access.clock_edges(waves, supply, cycles)
+    rises = access.clock_edges(waves, supply, cycles)
     if rises[2] < plan.RAISED:
         raise wave.WaveError("the clock ran during the hold")
     end_of_hold = plan.LOWERED + plan.HOLD

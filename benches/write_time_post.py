@@ -44,7 +44,7 @@ def main(folder):
     supply = float(os.environ["SIGNOFF_VDD"])
     cycles = plan.cycles()
     waves = wave.read_raw(folder / "write_time.raw")
-    rises, _ = access.clock_edges(waves, supply, cycles)
+    rises = access.clock_edges(waves, supply, cycles)
     slowest, errors, lowest = write_times(waves, supply, rises, cycles)
     wave.say("write_time", "t_write_ns", slowest * 1e9)
     wave.say("write_time", "errors", errors)

@@ -13,7 +13,7 @@ class Signals:
     """Piecewise-linear signals on one time grid, each from its breakpoints."""
 
     def __init__(self):
-        self.time = np.arange(0, plan.stop_time() + STEP / 2, STEP)
+        self.time = np.arange(0, drive.stop_time(plan.cycles()) + STEP / 2, STEP)
         self.points = {}
 
     def level(self, name, start):

@@ -17,7 +17,7 @@ CYCLES = plan.cycles()
 
 
 def edges(waves):
-    return access.clock_edges(waves, SUPPLY, CYCLES)[0]
+    return access.clock_edges(waves, SUPPLY, CYCLES)
 
 
 class Errors(unittest.TestCase):

@@ -16,7 +16,7 @@ CYCLES = plan.cycles()
 
 
 def measure(waves):
-    rises, _ = access.clock_edges(waves, SUPPLY, CYCLES)
+    rises = access.clock_edges(waves, SUPPLY, CYCLES)
     return post.write_times(waves, SUPPLY, rises, CYCLES)
 
 
