@@ -1,5 +1,5 @@
 koktail cell margins: write ceiling against trip point, row write, read, hold and leakage
-.include ../cells/kt_row.spice
+.include ../cells/kt_row_wired.spice
 
 * Cell with a long NR and the same tail, for the no-boost alternative
 .subckt long_nr_cell WBL RL WWL RWL VT VDDA VSS lnr=1
@@ -63,7 +63,7 @@ rtail TAIL VSS 1k
 rrwl RWL VSS 1k
 xrow WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ WWL RWL TAIL VDD VDDA VSS kt_row
++ WWL RWL TAIL VDD VDDA VSS kt_row_wired
 vqb xrow.xc0.qb VSS {vdd}
 iq xrow.xc0.q VSS 1u
 .ends worst_word
@@ -102,7 +102,7 @@ iq xrow.xc0.q VSS 1u
 rrwl RWL VSS 1k
 xrow WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ WWL RWL TAIL VDD VDDA VSS kt_row
++ WWL RWL TAIL VDD VDDA VSS kt_row_wired
 xwbl0 WBL0 VSS cparasitic c=96f
 xwbl1 WBL1 VSS cparasitic c=96f
 xwbl2 WBL2 VSS cparasitic c=96f
@@ -134,10 +134,10 @@ xcell VDD VDD VSS VSS VSS VDDA VSS long_nr_cell lnr={lnr}
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdd}
 
-* ceiling of Q in the worst word, WWL at VDD and boosted to 1.21 VDD
+* ceiling of Q in the worst word, WWL at VDD and boosted to 1.16 VDD, the lowest boost with the extracted wordline load (ss_cold)
 vwwl_plain wwl_plain_source 0 {vdd}
 rwwl_plain wwl_plain_source wwl_plain 1k
-vwwl_boost wwl_boost_source 0 {1.21*vdd}
+vwwl_boost wwl_boost_source 0 {1.16*vdd}
 rwwl_boost wwl_boost_source wwl_boost 1k
 xplain wwl_plain vdd vdda 0 worst_word
 xboost wwl_boost vdd vdda 0 worst_word
@@ -164,7 +164,7 @@ xread vdd vdd 0 rwl 0 vdda 0 kt_bitcell
 
 * row writes: 0x0000 to 0x0001 (the lone 1), 0xFFFF to 0xFFFE (the lone 0, VT
 * lifted highest) and 0xFFFF to 0x0001 (fifteen cells flip to 0)
-vwwl wwl_source 0 pwl(0 0 1n 0 1.1n {vdd} 1.4n {vdd} 1.5n {1.21*vdd} 9.5n {1.21*vdd} 9.6n 0)
+vwwl wwl_source 0 pwl(0 0 1n 0 1.1n {vdd} 1.4n {vdd} 1.5n {1.16*vdd} 9.5n {1.16*vdd} 9.6n 0)
 vtail tail_source 0 pwl(0 {vdd} 1.2n {vdd} 1.3n 0 9n 0 9.1n {vdd})
 rwwl_one wwl_source wwl_one 1k
 rtail_one tail_source tail_one 1k

@@ -15,17 +15,15 @@ def deck():
     body = ["* controller outputs parked: clock low, CE low"]
     body += [f"r{pin} {pin} 0 1k" for pin in ["clk", *drive.INPUTS]]
     for name, value in DATA.items():
-        core = drive.core(supply=f"vdd_{name}", array_supply=f"vdda_{name}")
-        core[0] = core[0].replace("xcore", f"xcore_{name}")
-        core = [line.replace(" dout", f" dout_{name}") for line in core]
+        core = drive.core(supply=f"vdd_{name}", array_supply=f"vdda_{name}", suffix=f"_{name}")
         body += [
             "",
             f"* core holding all {value & 1}",
             f"vvdd_{name} vdd_{name} 0 {{vdd}}",
             f"vvdda_{name} vdda_{name} 0 {{vdd}}",
             *core,
-            *(f"xload_{name}{bit} dout_{name}{bit} 0 cparasitic c=10f" for bit in range(drive.BITS)),
-            *drive.cell_states({word: value for word in range(drive.WORDS)}, f"xcore_{name}.xarray"),
+            *(f"xload_{name}{bit} dout{bit}_{name} 0 cparasitic c=10f" for bit in range(drive.BITS)),
+            *drive.cell_states({word: value for word in range(drive.WORDS)}, f"xarray_{name}"),
         ]
     sources = [f"vvdd_{name}" for name in DATA] + [f"vvdda_{name}" for name in DATA]
     return drive.deck("koktail hold current: array and periphery supplies of idle cores", "gen_hold_current.py", body,

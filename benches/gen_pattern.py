@@ -11,8 +11,8 @@ HERE = Path(__file__).resolve().parent
 
 def deck():
     saved = ["clk", *drive.INPUTS, *(f"dout{bit}" for bit in range(drive.BITS))]
-    saved += [f"xcore.{net}{index}" for net in ("wwl", "rwl", "tail") for index in range(drive.WORDS)]
-    saved += [f"xcore.wbl{bit}" for bit in range(drive.BITS)]
+    saved += [f"{net}{index}" for net in ("wwl", "rwl", "tail") for index in range(drive.WORDS)]
+    saved += [f"wbl{bit}" for bit in range(drive.BITS)]
     body = [
         *drive.running(plan.cycles()),
         "",

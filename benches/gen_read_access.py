@@ -15,7 +15,7 @@ def cycles():
 
 def deck():
     saved = ["clk", *drive.INPUTS, *(f"dout{bit}" for bit in range(drive.BITS))]
-    saved += [f"xcore.{net}{index}" for net in ("wwl", "rwl") for index in range(drive.WORDS)]
+    saved += [f"{net}{index}" for net in ("wwl", "rwl") for index in range(drive.WORDS)]
     body = [
         *drive.running(cycles()),
         "",

@@ -19,7 +19,7 @@ def deck():
     saved = ["clk", f"xcore.wwl{WORD}", f"xcore.tail{WORD}", f"xcore.xr{WORD}.vt"]
     saved += [f"xcore.xr{WORD}.xc{bit}.q" for bit in range(drive.BITS)]
     body = [
-        *drive.running(cycles(), "koktail_slice1", "one-row slice of the core"),
+        *drive.running(cycles(), "koktail_write1", "one-row slice of the core, without its sense stages", outputs=False),
         "",
         "* the row starts at 0",
         *drive.cell_states({WORD: 0}, "xcore"),

@@ -17,14 +17,14 @@ def clock_edges(waves, supply, cycles):
     return rises
 
 
-def read_errors(waves, supply, rises, cycles):
+def read_errors(waves, supply, rises, cycles, bits=range(drive.BITS)):
     """Bits read back wrong, or undecided, sampled at the next rising edge less the setup time."""
     time, errors = waves["time"], 0
     for index, (kind, _, expected) in enumerate(cycles):
         if kind != "read":
             continue
         when = rises[index + 1] - drive.SETUP
-        for bit in range(drive.BITS):
+        for bit in bits:
             level = wave.logic_level(wave.value_at(time, wave.vector(waves, f"dout{bit}"), when), supply)
             errors += level != (expected >> bit) & 1
     return errors
@@ -36,8 +36,8 @@ def write_order(waves, supply, rises, cycles):
     for index, (kind, word, _) in enumerate(cycles):
         if kind != "write":
             continue
-        tail = wave.vector(waves, f"xcore.tail{word}")
-        wordline = wave.vector(waves, f"xcore.wwl{word}")
+        tail = wave.vector(waves, f"tail{word}")
+        wordline = wave.vector(waves, f"wwl{word}")
         fell = wave.first_crossing(time, tail, 0.9 * supply, -1, rises[index], rises[index + 1])
         back = None if fell is None else wave.first_crossing(time, tail, 0.9 * supply, 1, fell, rises[index + 1])
         # The last fall through 90% is the wordline closing, whatever it did while boosted.
@@ -54,13 +54,13 @@ def write_order(waves, supply, rises, cycles):
 def after_write(waves, supply, rises, cycles):
     """The least times from WWL below 10% to the next move of a WBL, and of an address pin."""
     time = waves["time"]
-    bitlines = [wave.vector(waves, f"xcore.wbl{bit}") for bit in range(drive.BITS)]
+    bitlines = [wave.vector(waves, f"wbl{bit}") for bit in range(drive.BITS)]
     addresses = [wave.vector(waves, f"a{bit}") for bit in range(4)]
     to_bitline = to_address = None
     for index, (kind, word, _) in enumerate(cycles):
         if kind != "write":
             continue
-        off = wave.first_crossing(time, wave.vector(waves, f"xcore.wwl{word}"), 0.1 * supply, -1, rises[index], rises[index + 1])
+        off = wave.first_crossing(time, wave.vector(waves, f"wwl{word}"), 0.1 * supply, -1, rises[index], rises[index + 1])
         if off is None:
             raise wave.WaveError(f"write of word {word} in cycle {index}: WWL did not fall below 10%")
         moves = []
@@ -86,7 +86,7 @@ def glitch(waves, rises, cycles):
             for net in ("wwl", "rwl"):
                 if line == word and net == ("wwl" if kind == "write" else "rwl"):
                     continue
-                worst = max(worst, wave.peak(time, wave.vector(waves, f"xcore.{net}{line}"), rises[index], rises[index + 1]))
+                worst = max(worst, wave.peak(time, wave.vector(waves, f"{net}{line}"), rises[index], rises[index + 1]))
     return worst
 
 
@@ -96,7 +96,7 @@ def input_margin(waves, supply, rises, cycles):
     for index, (kind, word, _) in enumerate(cycles):
         if kind == "idle":
             continue
-        line = wave.vector(waves, f"xcore.{'wwl' if kind == 'write' else 'rwl'}{word}")
+        line = wave.vector(waves, f"{'wwl' if kind == 'write' else 'rwl'}{word}")
         opened = wave.first_crossing(time, line, supply / 2, 1, rises[index], rises[index + 1])
         if opened is None:
             raise wave.WaveError(f"{kind} of word {word} in cycle {index}: the wordline did not open")
@@ -110,17 +110,17 @@ def input_margin(waves, supply, rises, cycles):
     return least
 
 
-def read_access(waves, supply, rises, cycles):
+def read_access(waves, supply, rises, cycles, bits=range(drive.BITS), wordlines="rwl"):
     """The longest time from RWL at 50% to a DOUT that changes at 50%, over every read."""
     time, longest, previous = waves["time"], None, None
     for index, (kind, word, expected) in enumerate(cycles):
         if kind != "read":
             continue
-        opened = wave.first_crossing(time, wave.vector(waves, f"xcore.rwl{word}"), supply / 2, 1, rises[index], rises[index + 1])
+        opened = wave.first_crossing(time, wave.vector(waves, f"{wordlines}{word}"), supply / 2, 1, rises[index], rises[index + 1])
         if opened is None:
             raise wave.WaveError(f"read of word {word} in cycle {index}: RWL did not open")
         if previous is not None:
-            for bit in range(drive.BITS):
+            for bit in bits:
                 if (expected ^ previous) >> bit & 1:
                     direction = 1 if expected >> bit & 1 else -1
                     # A falling DOUT can follow the latch before RWL is at 50%, which counts as no delay.

@@ -5,7 +5,7 @@ WORDS = 16
 PERIOD = 20e-9
 FIRST_EDGE = 5e-9
 HIGH = 10e-9
-LAUNCH = 0.45e-9  # source edge after CLK; the kit buffer brings the arrival near 0.6 ns
+LAUNCH = 1.05e-9  # source edge after CLK; the kit buffer brings the arrival to T_ARR, 1.2 ns
 EDGE = 100e-12
 SETUP = 0.1e-9  # DOUT is sampled this long before the next rising edge
 INPUTS = ["ce", "we", "a0", "a1", "a2", "a3", *(f"din{bit}" for bit in range(BITS))]
@@ -76,12 +76,23 @@ def controller(cycles, starts=None):
     return lines
 
 
-def core(name="koktail_core", supply="vdd", array_supply="vdda"):
+def array_lines(suffix=""):
+    """The continuation lines of the array's buses: WBL, RL, WWL, RWL and TAIL."""
+    return ["+ " + " ".join(f"{net}{index}{suffix}" for index in range(BITS if net in ("wbl", "rl") else WORDS))
+            for net in ("wbl", "rl", "wwl", "rwl", "tail")]
+
+
+def core(name="koktail_core", supply="vdd", array_supply="vdda", suffix="", outputs=True):
+    """The core, or a slice of it by name. The whole core is its periphery with the array beside it at the top
+    of the deck, because signoff swaps in the extracted array and maps probes of its inner nets only there."""
+    pins = ["+ " + " ".join(f"din{bit}" for bit in range(BITS))]
+    if outputs:
+        pins.append("+ " + " ".join(f"dout{bit}{suffix}" for bit in range(BITS)))
+    if name != "koktail_core":
+        return [f"xcore{suffix} clk ce we a0 a1 a2 a3", *pins, f"+ {supply} {array_supply} 0 {name}"]
     return [
-        "xcore clk ce we a0 a1 a2 a3",
-        "+ " + " ".join(f"din{bit}" for bit in range(BITS)),
-        "+ " + " ".join(f"dout{bit}" for bit in range(BITS)),
-        f"+ {supply} {array_supply} 0 {name}",
+        f"xcore{suffix} {supply} {array_supply} 0 clk ce we a0 a1 a2 a3", *pins, *array_lines(suffix), "+ koktail_periphery",
+        f"xarray{suffix}", *array_lines(suffix), f"+ {supply} {array_supply} 0 kt_array",
     ]
 
 
@@ -91,25 +102,36 @@ def consumers():
     return lines + [f"xwload{bit} dout_load{bit} 0 cparasitic c=2f" for bit in range(BITS)]
 
 
-def cell_states(words, prefix="xcore.xarray"):
+def without(lines, names):
+    """lines less the elements named, with their continuation lines."""
+    kept, keep = [], True
+    for line in lines:
+        if not line.startswith("+"):
+            keep = line.split()[0] not in names
+        if keep:
+            kept.append(line)
+    return kept
+
+
+def cell_states(words, prefix="xarray"):
     """.ic lines that set Q of every cell of the given words {word: value}."""
     return [f".ic v({prefix}.xr{word}.xc{bit}.q)={'{vdd}' if value >> bit & 1 else 0}"
             for word, value in words.items() for bit in range(BITS)]
 
 
-def running(cycles, core_name="koktail_core", label="core"):
-    """Both supplies at vdd, the controller running the cycles, and the core with its consumers."""
+def supplied(controls):
+    """Both supplies at vdd, and the clock and controller sources given."""
+    return ["* supplies", "vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdd}", "", "* clock and the controller's outputs", *controls, ""]
+
+
+def running(cycles, core_name="koktail_core", label="core", outputs=True):
+    """Both supplies at vdd, the controller running the cycles, and the core with its consumers, if it has
+    outputs."""
     return [
-        "* supplies",
-        "vvdd vdd 0 {vdd}",
-        "vvdda vdda 0 {vdd}",
-        "",
-        "* clock and the controller's outputs",
-        *controller(cycles),
-        "",
-        f"* {label} and its consumers",
-        *core(core_name),
-        *consumers(),
+        *supplied(controller(cycles)),
+        f"* {label} and its consumers" if outputs else f"* {label}",
+        *core(core_name, outputs=outputs),
+        *(consumers() if outputs else []),
     ]
 
 

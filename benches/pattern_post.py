@@ -17,7 +17,7 @@ def main(folder):
     to_bitline, to_address = access.after_write(waves, supply, rises, cycles)
     wave.say("pattern", "errors", access.read_errors(waves, supply, rises, cycles))
     wave.say("pattern", "t_tail_to_wwl_ns", access.write_order(waves, supply, rises, cycles) * 1e9)
-    wave.say("pattern", "wwl_peak_v", max(wave.vector(waves, f"xcore.wwl{word}").max() for word in range(drive.WORDS)))
+    wave.say("pattern", "wwl_peak_v", max(wave.vector(waves, f"wwl{word}").max() for word in range(drive.WORDS)))
     wave.say("pattern", "t_wwl_to_bitline_ns", to_bitline * 1e9)
     wave.say("pattern", "t_wwl_to_address_ns", to_address * 1e9)
     wave.say("pattern", "wordline_glitch_v", access.glitch(waves, rises, cycles))

@@ -1,6 +1,6 @@
 * row_periph: phase generator and row decoder on real rows
 
-.include ../cells/kt_row.spice
+.include ../cells/kt_row_wired.spice
 .include ../cells/kt_rowdec.spice
 
 * supplies
@@ -8,19 +8,19 @@ vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 
 * controller stand-in
-* Sources with 100 ps edges drive kit buffers, and every input moves 0.6 ns
+* Sources with 100 ps edges drive kit buffers, and every input moves 1.2 ns
 * after the clock. The cycles at 2, 22, 42, 62 and 82 ns write row 5 with 0x0001,
 * read row 5, write row 10 with 0xAAAA (every address bit flips), read row 10
 * and idle.
 vclk sclk 0 pulse(0 {vdd} 2n 0.1n 0.1n 9.9n 20n)
-vce sce 0 pwl(0 0 2.6n 0 2.7n {vdd} 82.6n {vdd} 82.7n 0)
-vwe swe 0 pwl(0 0 2.6n 0 2.7n {vdd} 22.6n {vdd} 22.7n 0 42.6n 0 42.7n {vdd} 62.6n {vdd} 62.7n 0)
-va0 sa0 0 pwl(0 0 2.6n 0 2.7n {vdd} 42.6n {vdd} 42.7n 0)
-va1 sa1 0 pwl(0 {vdd} 2.6n {vdd} 2.7n 0 42.6n 0 42.7n {vdd})
-va2 sa2 0 pwl(0 0 2.6n 0 2.7n {vdd} 42.6n {vdd} 42.7n 0)
-va3 sa3 0 pwl(0 {vdd} 2.6n {vdd} 2.7n 0 42.6n 0 42.7n {vdd})
-vdfirst sdfirst 0 pwl(0 0 2.6n 0 2.7n {vdd} 42.6n {vdd} 42.7n 0)
-vdodd sdodd 0 pwl(0 0 42.6n 0 42.7n {vdd})
+vce sce 0 pwl(0 0 3.2n 0 3.3n {vdd} 83.2n {vdd} 83.3n 0)
+vwe swe 0 pwl(0 0 3.2n 0 3.3n {vdd} 23.2n {vdd} 23.3n 0 43.2n 0 43.3n {vdd} 63.2n {vdd} 63.3n 0)
+va0 sa0 0 pwl(0 0 3.2n 0 3.3n {vdd} 43.2n {vdd} 43.3n 0)
+va1 sa1 0 pwl(0 {vdd} 3.2n {vdd} 3.3n 0 43.2n 0 43.3n {vdd})
+va2 sa2 0 pwl(0 0 3.2n 0 3.3n {vdd} 43.2n {vdd} 43.3n 0)
+va3 sa3 0 pwl(0 {vdd} 3.2n {vdd} 3.3n 0 43.2n 0 43.3n {vdd})
+vdfirst sdfirst 0 pwl(0 0 3.2n 0 3.3n {vdd} 43.2n {vdd} 43.3n 0)
+vdodd sdodd 0 pwl(0 0 43.2n 0 43.3n {vdd})
 vdeven sdeven 0 0
 xbclk clk sclk vdd 0 sg13g2_buf_2
 xbce ce sce vdd 0 sg13g2_buf_2
@@ -45,11 +45,11 @@ xdec a0 a1 a2 a3 accr accw assist
 xrow5
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + rl0 rl1 rl2 rl3 rl4 rl5 rl6 rl7 rl8 rl9 rl10 rl11 rl12 rl13 rl14 rl15
-+ wwl5 rwl5 tail5 vdd vdda 0 kt_row
++ wwl5 rwl5 tail5 vdd vdda 0 kt_row_wired
 xrow10
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + rl0 rl1 rl2 rl3 rl4 rl5 rl6 rl7 rl8 rl9 rl10 rl11 rl12 rl13 rl14 rl15
-+ wwl10 rwl10 tail10 vdd vdda 0 kt_row
++ wwl10 rwl10 tail10 vdd vdda 0 kt_row_wired
 
 * other rows: gate loads of 16 NW, 16 NRD, MT and ML, with the row wires
 * One 16-finger device stands for the 16 cell gates of each kind.
@@ -58,8 +58,8 @@ xnw VSS WWL VSS VSS sg13_lv_nmos w=6.4u l=0.13u ng=16 m=1
 xnrd VSS RWL VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16 m=1
 xmt VSS TAIL VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=2 m=1
 xml VDD TAIL VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=6 m=1
-xwwwl WWL VSS cparasitic c=9f
-xwrwl RWL VSS cparasitic c=9f
+xwwwl WWL VSS cparasitic c=21f
+xwrwl RWL VSS cparasitic c=19f
 xwtail TAIL VSS cparasitic c=1f
 .ends row_load
 xload0 wwl0 rwl0 tail0 vdd 0 row_load
@@ -91,8 +91,8 @@ xlat LAT LATB VDD VSS col_gate
 xwen WEN WENB VDD VSS col_gate
 xwrite WBL DIN WENB VDD VSS sg13g2_or2_2
 rkeep RL VDD 20k
-xwwbl WBL VSS cparasitic c=6f
-xwrl RL VSS cparasitic c=6f
+xwwbl WBL VSS cparasitic c=12f
+xwrl RL VSS cparasitic c=12f
 .ends column
 xcol0 dfirst pchb lat wen wbl0 rl0 vdd 0 column
 xcol1 dodd pchb lat wen wbl1 rl1 vdd 0 column

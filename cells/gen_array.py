@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes kt_row.spice and kt_array.spice, the regular netlists above kt_bitcell."""
+"""Writes kt_row.spice and kt_array.spice as the array is drawn, without wire loads, and kt_row_wired.spice,
+the same row with its extracted wire loads for the schematic slices and block benches."""
 
 from pathlib import Path
 
@@ -13,12 +14,13 @@ def bus(name, count=BITS):
     return " ".join(f"{name}{index}" for index in range(count))
 
 
-def row():
+def row(name="kt_row", wired=False):
+    title = "with the row tail and estimated wire loads" if wired else "with the row tail"
     lines = [
-        "* koktail row: 16 cells on one write and one read wordline, with the row tail",
+        f"* koktail row: 16 cells on one write and one read wordline, {title}",
         BANNER,
         "",
-        ".subckt kt_row",
+        f".subckt {name}",
         f"+ {bus('WBL')}",
         f"+ {bus('RL')}",
         "+ WWL RWL TAIL VDD VDDA VSS",
@@ -36,16 +38,17 @@ def row():
         "* whose NRs drain VT into WBLs held low.",
         "* Its n-well is on VDD, which stays above VDDA in retention.",
         "xml VT TAIL VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=6 m=1",
-        "",
-        "* wire loads, 16 cells of about 3 um along the row",
-        "xwwwl WWL VSS cparasitic c=9f",
-        "xwrwl RWL VSS cparasitic c=9f",
-        "xwvt VT VSS cparasitic c=9f",
-        "xwtail TAIL VSS cparasitic c=1f",
-        "",
-        ".ends kt_row",
     ]
-    return lines
+    if wired:
+        lines += [
+            "",
+            "* wire loads, as extracted from the drawn array (16 cells of 3.56 um)",
+            "xwwwl WWL VSS cparasitic c=21f",
+            "xwrwl RWL VSS cparasitic c=19f",
+            "xwvt VT VSS cparasitic c=19f",
+            "xwtail TAIL VSS cparasitic c=1f",
+        ]
+    return lines + ["", f".ends {name}"]
 
 
 def array():
@@ -66,9 +69,6 @@ def array():
     ]
     for word in range(WORDS):
         lines += [f"xr{word}", f"+ {bus('WBL')}", f"+ {bus('RL')}", f"+ WWL{word} RWL{word} TAIL{word} VDD VDDA VSS kt_row"]
-    lines += ["", "* column wire loads, 16 rows of about 2 um"]
-    for bit in range(BITS):
-        lines += [f"xwwbl{bit} WBL{bit} VSS cparasitic c=6f", f"xwrl{bit} RL{bit} VSS cparasitic c=6f"]
     lines += ["", ".ends kt_array"]
     return lines
 
@@ -76,3 +76,4 @@ def array():
 if __name__ == "__main__":
     (HERE / "kt_row.spice").write_text("\n".join(row()) + "\n")
     (HERE / "kt_array.spice").write_text("\n".join(array()) + "\n")
+    (HERE / "kt_row_wired.spice").write_text("\n".join(row("kt_row_wired", wired=True)) + "\n")

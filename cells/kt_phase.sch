@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {clock buffer and delay line} -40 -720 0 0 0.3 0.3 {}
-T {L = 0.6 um stages, about 0.2 ns each, spread less over the corners than short ones} 360 -690 0 0 0.2 0.2 {}
+T {long stages (L = 0.6 and 1.0 um) spread less over the corners than short ones} 360 -690 0 0 0.2 0.2 {}
 T {CLKL: ACCW closes about 0.45 ns after the falling edge, behind ASSIST} 560 -420 0 0 0.2 0.2 {}
-T {CLKD: access opens about 1.5 ns after the rising edge} 1560 -420 0 0 0.2 0.2 {}
+T {CLKD: access opens about 2.5 ns after the rising edge at tt, at least 0.3 ns after inputs at 1.2 ns have crossed the predecoder} 1560 -420 0 0 0.2 0.2 {}
 T {cycle type: CER = CE and not WE, CEW = CE and WE} -40 -370 0 0 0.3 0.3 {}
 T {ACCR = CLKI.CLKD.CER, ACCW = CLKL.CLKD.CEW; outputs drive 16 NAND3 gates and 6 fF} -40 -20 0 0 0.3 0.3 {}
 T {replica detectors, skewed: WLOFF rises below about 0.4 VDD, WLHI above about 0.55 VDD (tt)} -40 330 0 0 0.3 0.3 {}
@@ -67,42 +67,42 @@ C {devices/lab_pin.sym} 620 -510 0 1 {name=lDL2Nd lab=CLKL}
 C {devices/lab_pin.sym} 580 -480 0 0 {name=lDL2Ng lab=DL1}
 C {devices/lab_pin.sym} 620 -450 0 1 {name=lDL2Ns lab=VSS}
 C {devices/lab_pin.sym} 620 -480 0 1 {name=lDL2Nb lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MDL3P l=0.6u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MDL3P l=1.0u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -630 0 1 {name=lDL3Ps lab=VDD}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=lDL3Pg lab=CLKL}
 C {devices/lab_pin.sym} 820 -570 0 1 {name=lDL3Pd lab=DL3}
 C {devices/lab_pin.sym} 820 -600 0 1 {name=lDL3Pb lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -480 0 0 {name=MDL3N l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -480 0 0 {name=MDL3N l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -510 0 1 {name=lDL3Nd lab=DL3}
 C {devices/lab_pin.sym} 780 -480 0 0 {name=lDL3Ng lab=CLKL}
 C {devices/lab_pin.sym} 820 -450 0 1 {name=lDL3Ns lab=VSS}
 C {devices/lab_pin.sym} 820 -480 0 1 {name=lDL3Nb lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MDL4P l=0.6u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=MDL4P l=1.0u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -630 0 1 {name=lDL4Ps lab=VDD}
 C {devices/lab_pin.sym} 980 -600 0 0 {name=lDL4Pg lab=DL3}
 C {devices/lab_pin.sym} 1020 -570 0 1 {name=lDL4Pd lab=DL4}
 C {devices/lab_pin.sym} 1020 -600 0 1 {name=lDL4Pb lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -480 0 0 {name=MDL4N l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -480 0 0 {name=MDL4N l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -510 0 1 {name=lDL4Nd lab=DL4}
 C {devices/lab_pin.sym} 980 -480 0 0 {name=lDL4Ng lab=DL3}
 C {devices/lab_pin.sym} 1020 -450 0 1 {name=lDL4Ns lab=VSS}
 C {devices/lab_pin.sym} 1020 -480 0 1 {name=lDL4Nb lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MDL5P l=0.6u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MDL5P l=1.0u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -630 0 1 {name=lDL5Ps lab=VDD}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=lDL5Pg lab=DL4}
 C {devices/lab_pin.sym} 1220 -570 0 1 {name=lDL5Pd lab=DL5}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=lDL5Pb lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -480 0 0 {name=MDL5N l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -480 0 0 {name=MDL5N l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -510 0 1 {name=lDL5Nd lab=DL5}
 C {devices/lab_pin.sym} 1180 -480 0 0 {name=lDL5Ng lab=DL4}
 C {devices/lab_pin.sym} 1220 -450 0 1 {name=lDL5Ns lab=VSS}
 C {devices/lab_pin.sym} 1220 -480 0 1 {name=lDL5Nb lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=MDL6P l=0.6u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=MDL6P l=1.0u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -630 0 1 {name=lDL6Ps lab=VDD}
 C {devices/lab_pin.sym} 1380 -600 0 0 {name=lDL6Pg lab=DL5}
 C {devices/lab_pin.sym} 1420 -570 0 1 {name=lDL6Pd lab=DL6}
 C {devices/lab_pin.sym} 1420 -600 0 1 {name=lDL6Pb lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -480 0 0 {name=MDL6N l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -480 0 0 {name=MDL6N l=1.0u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -510 0 1 {name=lDL6Nd lab=DL6}
 C {devices/lab_pin.sym} 1380 -480 0 0 {name=lDL6Ng lab=DL5}
 C {devices/lab_pin.sym} 1420 -450 0 1 {name=lDL6Ns lab=VSS}

@@ -4,7 +4,8 @@ Design review of the plan
 Before the first circuit was drawn, the plan of koktail was read against the requirements and
 concrete cases were worked through it by hand. Each finding below is a case that failed
 on the plan, with what was changed and where the project checks it now. A second reading of the plan
-added the cases C1 to C3. "Not built yet" means that the part is still on signoff/pending, with the
+added the cases C1 to C3, and a reading of the plan for the drawn array, the model and the logic,
+with the first cut measured at the crossings of the ranges, added R10 to R17. "Not built yet" means that the part is still on signoff/pending, with the
 rule from the fix written into its line there.
 
 .. list-table::
@@ -71,9 +72,11 @@ rule from the fix written into its line there.
      - A planted layout fault can reach only nets labelled in the top cell, and kind models runs no
        DRC or LVS.
      - serious
-     - Every net that a bench probes or sets is labelled in the top cell of kt_array, and the layout
-       gets a configuration of kind analog.
-     - Not built yet (the layout is on signoff/pending).
+     - Every net that a bench probes or sets is labelled in the top cell of kt_array (every port, and
+       Q of all 256 cells as xrW_xcB_Q), and the layout gets a configuration of kind analog. The whole
+       core's benches place the array at the top of the deck, where signoff maps those probes onto the
+       extracted netlist.
+     - signoff/kt_array.toml: DRC, LVS and the planted fault vdda_via_missing, caught by LVS.
    * - R9
      - The retention rows read back at 1.08 V while the plan raised VDDA back to VDD.
      - minor
@@ -83,9 +86,9 @@ rule from the fix written into its line there.
      - Nothing joined the controller's output timing to the opening of the access. A late address
        or data input would be written into the row of the previous address.
      - serious
-     - The pattern bench launches every input at the latest arrival the controller may have
-       (0.6 ns after CLK), and the wordline must open after the last input edge. The controller's
-       flow must constrain its outputs to that arrival.
+     - The pattern bench launches every input at the latest arrival the controller may have, and
+       the wordline must open after the last input edge. The controller's flow must constrain its
+       outputs to that arrival. The arrival was 0.6 ns after CLK here and is T_ARR = 1.2 ns since R11.
      - Row pattern_input_margin at every corner. The flow constraint is not built yet (on
        signoff/pending).
    * - C2
@@ -101,3 +104,76 @@ rule from the fix written into its line there.
      - The reference read time comes from the whole-core pattern run at each corner
        (pattern.t_read_ns); the model's parameters come from a separate block bench.
      - Not built yet (the model is on signoff/pending); pattern.t_read_ns is printed now.
+   * - R10
+     - A self-test command passes kt_ctrl's register, so its read data is sampled two edges after
+       kt_bist presents it. Comparing at the first edge checks the previous read, and a clean array
+       fails at the first read of the third element.
+     - serious
+     - The expected data and address travel with the command through a two-stage pipeline, and
+       PAUSED and DONE rise only after the last access of the element has closed.
+     - Waits for the controller and its logic bench (on signoff/pending).
+   * - R11
+     - A registered controller output through the clock tree, a flop and a port buffer reaches the
+       core 0.72 to 0.88 ns after CLK at the flow's slow corner, while kt_phase opened the access
+       only 0.39 ns after the predecoder had settled for inputs at 0.61 ns. With inputs at 1.2 ns the
+       access opened 7 ps before the predecoder settled at ff_hot, and at ss, 1.32 V, -40 C it opened
+       before the new address arrived (bench row_periph).
+     - serious
+     - The last four stages of kt_phase's delay line are L = 1.0 um, so the access opens 2.0 to 3.3 ns
+       after CLK and at least 0.5 ns after inputs at T_ARR = 1.2 ns have crossed the predecoder, at
+       every corner and crossing. Every bench launches its inputs at T_ARR.
+     - Bench row_periph at the five corners and the eight crossings (``make crossings``,
+       runs/crossings.txt); rows pattern_input_margin and pattern_address_after_wordline. The flow's
+       half waits for the controller (on signoff/pending).
+   * - R12
+     - An array-alone bench driven from standard cells leaves WWL at VDD and cannot write a 1 at
+       ss_cold, so either a correct array fails or ss_cold is dropped.
+     - serious
+     - Bench array_row drives the drawn array through the real periphery as schematics (kt_phase,
+       kt_rowdec with kt_boost, the column circuits) and writes and reads both values at tt, ss_cold
+       and ff_hot.
+     - Row array_row_errors in signoff/kt_array.toml, and the same row in signoff/koktail.toml,
+       which stands in while signoff refuses the first (on signoff/pending with its reason).
+   * - R13
+     - The CPU table left out the controller's transistors and the reruns of the planted faults.
+     - serious
+     - The controller will run compiled inside ngspice. The tt pattern run was timed again on the
+       extracted array, and the CPU table of the design notes counts every run of CI.
+     - The CPU table and CI wall time in doc/design_notes.md. The controller's half waits for the
+       controller.
+   * - R14
+     - The model's reference read can leave DOUT without an edge, so the reference reads near zero
+       and a correct model fails.
+     - serious
+     - The reference writes 0x0000 and 0xFFFF into two words and times only reads that follow a read
+       of the opposite word.
+     - Waits for the model (on signoff/pending).
+   * - R15
+     - The bootstrapped wordline peaked at 1.602 V at ss, 1.32 V, -40 C with the MIM at wcs, and at
+       1.601 V at fs, 1.32 V, 85 C with the MIM at wcs, above our own 1.6 V row and within 50 mV of
+       the 1.65 V gate rating.
+     - serious
+     - The boost capacitor went from 3.8 to 3.7 um square, and the drawn array's wordline is about
+       twice the wire that was estimated, so the boost is a smaller share of VDD. The write keeps
+       its margin at ss_cold and sf_cold.
+     - Row pattern_boost_peak at the five corners, and the pattern bench at ss, 1.32 V, -40 C and at
+       fs, 1.32 V, 85 C with the MIM at wcs (``make crossings``); rows write_time_mc and the walk at
+       sf_cold (``make write-time-sf``).
+   * - R16
+     - The pattern run stopped with "timestep too small" at ff, 1.08 V, 85 C, and gave no figure.
+     - serious
+     - The cause is numerical. With the default chgtol of 10 fC, larger than the charge a cell node
+       swings, ngspice's truncation-error control let a held cell jump to its other state in one
+       step. The same runs of the present design finished but read back flipped cells. Every
+       configuration now sets chgtol = 1 fC, and the run completes at every crossing.
+     - The pattern bench at ff, 1.08 V, 85 C and at the two highest-boost crossings
+       (``make crossings``); rows pattern and pattern_tt.
+   * - R17
+     - A 1 ms hold at ss_cold shows only that nothing moved within 1 ms, since a cell that has lost
+       bistability at vret may take longer than that to move.
+     - minor
+     - Bench hold_margin takes the N-curve of one cell at vret with the idle access lines and checks
+       that it crosses zero three times. The margin is the distance from each stored value to the
+       metastable point, which is a DC result and needs no hold time.
+     - Rows hold_static (every corner) and hold_static_mc (40 mismatch runs at ss_cold and ff_hot),
+       beside the retention rows.

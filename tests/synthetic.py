@@ -39,12 +39,12 @@ def pattern_run(tail_back=0.2e-9, wwl_closing=0.5e-9, access=1.5e-9, read_delay=
     (cycle, extra delay) of DOUT, TAIL, the input edges and the WWL fall."""
     signals = Signals()
     for name in ["clk", "ce", "we", "a0", "a1", "a2", "a3", *(f"din{bit}" for bit in range(drive.BITS)),
-                 *(f"dout{bit}" for bit in range(drive.BITS)), *(f"xcore.wbl{bit}" for bit in range(drive.BITS))]:
-        signals.level(name, SUPPLY if name.startswith("xcore.wbl") else 0.0)
+                 *(f"dout{bit}" for bit in range(drive.BITS)), *(f"wbl{bit}" for bit in range(drive.BITS))]:
+        signals.level(name, SUPPLY if name.startswith("wbl") else 0.0)
     for word in range(drive.WORDS):
-        signals.level(f"xcore.wwl{word}", 0.0)
-        signals.level(f"xcore.rwl{word}", 0.0)
-        signals.level(f"xcore.tail{word}", SUPPLY)
+        signals.level(f"wwl{word}", 0.0)
+        signals.level(f"rwl{word}", 0.0)
+        signals.level(f"tail{word}", SUPPLY)
     state = {name: 0 for name in ["ce", "we", "a0", "a1", "a2", "a3"]}
     dout = 0
     late, late_tail, late_input, late_closing = dict(late_reads), dict(late_tails), dict(late_inputs), dict(late_closings)
@@ -59,21 +59,21 @@ def pattern_run(tail_back=0.2e-9, wwl_closing=0.5e-9, access=1.5e-9, read_delay=
                 signals.move(name, rise + 0.5e-9 + late_input.get(index, 0.0), value * SUPPLY)
                 state[name] = value
         if kind == "write":
-            signals.move(f"xcore.wwl{word}", rise + access - 50e-12, SUPPLY)
-            signals.move(f"xcore.wwl{word}", rise + access + 0.5e-9, 1.4, 0.2e-9)
-            signals.move(f"xcore.tail{word}", rise + access + 0.5e-9, 0.0)
+            signals.move(f"wwl{word}", rise + access - 50e-12, SUPPLY)
+            signals.move(f"wwl{word}", rise + access + 0.5e-9, 1.4, 0.2e-9)
+            signals.move(f"tail{word}", rise + access + 0.5e-9, 0.0)
             # Both edges take 100 ps, so TAIL is at 90% 90 ps into its rise and WWL 10 ps into its fall.
-            signals.move(f"xcore.tail{word}", fall + tail_back + late_tail.get(index, 0.0) - 90e-12, SUPPLY)
-            signals.move(f"xcore.wwl{word}", fall, SUPPLY)
-            signals.move(f"xcore.wwl{word}", fall + wwl_closing + late_closing.get(index, 0.0) - 10e-12, 0.0)
+            signals.move(f"tail{word}", fall + tail_back + late_tail.get(index, 0.0) - 90e-12, SUPPLY)
+            signals.move(f"wwl{word}", fall, SUPPLY)
+            signals.move(f"wwl{word}", fall + wwl_closing + late_closing.get(index, 0.0) - 10e-12, 0.0)
             for bit in range(drive.BITS):
                 if not data >> bit & 1:
-                    signals.move(f"xcore.wbl{bit}", rise + 0.8e-9, 0.0)
-                    signals.move(f"xcore.wbl{bit}", fall + 1.5e-9, SUPPLY)
+                    signals.move(f"wbl{bit}", rise + 0.8e-9, 0.0)
+                    signals.move(f"wbl{bit}", fall + 1.5e-9, SUPPLY)
         elif kind == "read":
             opened = rise + access
-            signals.move(f"xcore.rwl{word}", opened - 50e-12, SUPPLY)
-            signals.move(f"xcore.rwl{word}", fall, 0.0)
+            signals.move(f"rwl{word}", opened - 50e-12, SUPPLY)
+            signals.move(f"rwl{word}", fall, 0.0)
             value = data
             for cycle, bit in flipped:
                 if cycle == index:

@@ -48,8 +48,8 @@ class WriteOrder(unittest.TestCase):
         # A dip of TAIL before its fall, and one of WWL while boosted, leave the margin as it is.
         waves = {name: values.copy() for name, values in CLEAN.items()}
         time = CLEAN["time"]
-        waves["v(xcore.tail0)"][(time > drive.edge(0) + 0.6e-9) & (time < drive.edge(0) + 0.7e-9)] = 0.8
-        waves["v(xcore.wwl0)"][(time > drive.edge(0) + 5e-9) & (time < drive.edge(0) + 5.1e-9)] = 0.8
+        waves["v(tail0)"][(time > drive.edge(0) + 0.6e-9) & (time < drive.edge(0) + 0.7e-9)] = 0.8
+        waves["v(wwl0)"][(time > drive.edge(0) + 5e-9) & (time < drive.edge(0) + 5.1e-9)] = 0.8
         self.assertAlmostEqual(access.write_order(waves, SUPPLY, edges(waves), CYCLES), 0.3e-9, delta=2e-12)
 
     def test_worst_in_both_orders(self):
@@ -81,7 +81,7 @@ class Glitch(unittest.TestCase):
 
     def test_wrong_row(self):
         waves = dict(CLEAN)
-        name = "v(xcore.rwl7)"
+        name = "v(rwl7)"
         waves[name] = CLEAN[name].copy()
         waves[name][(CLEAN["time"] > drive.edge(3)) & (CLEAN["time"] < drive.edge(3) + 1e-9)] = 0.4
         self.assertAlmostEqual(access.glitch(waves, edges(waves), CYCLES), 0.4, delta=1e-9)
@@ -90,7 +90,7 @@ class Glitch(unittest.TestCase):
     def test_worst_in_both_orders(self):
         for first, second in ((3, 40), (40, 3)):
             waves = {name: values.copy() for name, values in CLEAN.items()}
-            for cycle, level, line in ((first, 0.3, "v(xcore.rwl7)"), (second, 0.4, "v(xcore.wwl9)")):
+            for cycle, level, line in ((first, 0.3, "v(rwl7)"), (second, 0.4, "v(wwl9)")):
                 inside = (CLEAN["time"] > drive.edge(cycle)) & (CLEAN["time"] < drive.edge(cycle) + 1e-9)
                 waves[line][inside] = level
             self.assertAlmostEqual(access.glitch(waves, edges(waves), CYCLES), 0.4, delta=1e-9)
@@ -140,7 +140,7 @@ class ReadAccess(unittest.TestCase):
 class BrokenRuns(unittest.TestCase):
     def test_missing_vector(self):
         waves = dict(CLEAN)
-        del waves["v(xcore.tail3)"]
+        del waves["v(tail3)"]
         with self.assertRaises(wave.WaveError):
             access.write_order(waves, SUPPLY, edges(waves), CYCLES)
 
@@ -151,7 +151,7 @@ class BrokenRuns(unittest.TestCase):
 
     def test_tail_that_never_falls(self):
         waves = dict(CLEAN)
-        waves["v(xcore.tail0)"] = CLEAN["v(xcore.tail0)"] * 0 + SUPPLY
+        waves["v(tail0)"] = CLEAN["v(tail0)"] * 0 + SUPPLY
         with self.assertRaises(wave.WaveError):
             access.write_order(waves, SUPPLY, edges(waves), CYCLES)
 

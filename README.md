@@ -75,38 +75,51 @@ ones), from bench hold_current. The read access time inside the pattern run is 0
 
 ## Tools
 
-The project needs the chip tools of its machine: xschem, ngspice, Python 3 with NumPy, GNU make, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one
-verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the open list, signoff/pending.
+The project needs the chip tools of its machine: xschem, ngspice, Magic, Python 3 with NumPy, the
+klayout Python module in `$PYTHON_EXE` (/opt/eda/bin/python), GNU make, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list,
+signoff/pending.
 
 ## Set-up and use
 
 On a fresh machine these two commands do all the set-up. The first one runs the main job, the
-checkerboard pattern on the whole core at the typical corner; the second one runs the tests.
+checkerboard pattern on the whole core with the extracted array at the typical corner; the second one
+runs the tests.
 
 ```
 make pattern
 make test
 ```
 
+`make pattern` netlists the leaf cells, draws the array with Magic and extracts it, then simulates
+65 cycles of the whole core. The simulation alone took 28 minutes of CPU at tt (1680 s of analysis,
+pattern.cpu_s), so expect about half an hour before the verdict appears.
+
 `make signoff` runs every row of signoff/koktail.toml, and `.ci/run` does what CI does (netlists,
-tests, `signoff run` on every configuration in signoff/, and the open list). Runs too long for CI are
-make targets that record their output in runs/: `make write-time-sf` (the write-time walk with 40
-mismatch runs at sf_cold) and `make write-margin` (the cell's write-margin study).
+the drawn array, our own layout rules, tests, `signoff run` on every configuration in signoff/, and
+the open list). `make layout` writes build/gds/kt_array.gds, `make rules` measures LU.b and the
+wide-metal spacing rules on it, and `make layout-png` redraws doc/kt_array_layout.png. Runs too long
+for CI are make targets that record their output in runs/: `make write-time-sf` (the write-time walk
+with 40 mismatch runs at sf_cold), `make write-margin` (the cell's write-margin study) and
+`make crossings` (every block bench at the crossings of the ranges, and the whole pattern at three of
+them).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, and the SPICE above them (row, array, row decoder) |
-| netlist/ | the core, and slices of it for the mismatch and retention benches |
-| benches/ | ngspice decks, the scripts that write the regular ones, and the post scripts that measure |
-| signoff/ | the sign-off configuration, the locked limits and the open list |
-| tests/ | tests of the measurements and netlists; tests/cases holds their inputs, tests/faults the planted faults |
-| doc/ | design notes and the design review |
+| layout/ | the Magic script that draws kt_array, our own rule script, and the script of the layout picture |
+| netlist/ | the core (periphery and array), and slices of it for the mismatch and retention benches |
+| benches/ | ngspice decks, the scripts that write the regular ones, the post scripts that measure, and the crossings configuration |
+| signoff/ | the sign-off configurations, the locked limits and the open list |
+| runs/ | recorded output of the make targets too long for CI |
+| tests/ | tests of the measurements, netlists and rule script; tests/cases holds their inputs, tests/faults the planted faults |
+| doc/ | design notes, the design review and the layout picture |
 
-Regular netlists and decks (cells/kt_row.spice, cells/kt_array.spice, netlist/*.spice and the decks
-of pattern, read_access, write_time, retention and hold_current) are written by the scripts beside
-them and say so in their first lines. The leaf schematics, kt_rowdec.spice and the block benches
-(cell_margin, row_periph, column_periph) have no generator and are edited directly.
+Regular netlists and decks (cells/kt_row.spice, cells/kt_row_wired.spice, cells/kt_array.spice,
+netlist/*.spice and the decks of pattern, read_access, write_time, retention, hold_current, read_mc
+and array_row) are written by the scripts beside them and say so in their first lines. The leaf
+schematics, kt_rowdec.spice, layout/kt_array.tcl and the block benches (cell_margin, row_periph,
+column_periph, hold_margin) have no generator and are edited directly.

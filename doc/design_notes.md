@@ -35,6 +35,24 @@ controlled source, so it settles at its own trip point (bench cell_margin).
 cells in the wrong state, which looked like a failed write. cell_margin sets `.option itl1=1000` and
 presets every result to a failing value, so a measure that fails reads as a failure.
 
+**A retention hold of 1 ms does not show that the hold is static.** At ss_cold a cell's leakage is below
+a picoampere against about a femtofarad, so a cell that had lost bistability at vret could take longer
+than the hold to move. Bench hold_margin therefore takes the N-curve of one cell at vret, with WBL and
+RL idle at VDD, both wordlines low and VT at VSS: a source on Q sweeps it past both rails and its
+current must cross zero three times (the stored 0, the metastable point and the stored 1). The margin
+is the distance from each stored value to the metastable point, a DC figure that no hold time affects.
+
+| Corner | Margin at 0.85 V (mV) | Margin at 0.7 V (mV) |
+|---|---|---|
+| tt | 411 | 344 |
+| ss_cold | 423 | 345 |
+| ff_hot | 387 | 333 |
+| sf_cold | 392 | 311 |
+| fs_hot | 366 | 304 |
+
+Over 40 mismatch runs at 0.85 V the least margin was 394 mV at ss_cold and 365 mV at ff_hot. These
+come from `signoff sim signoff/koktail.toml hold_margin --at vret=0.85,0.7`, schematic cell.
+
 ## Column periphery
 
 **The sense trip point printed a time.** A WHEN measure without FIND returns the time of the crossing.
@@ -58,6 +76,20 @@ cut the whole tt run to 18 minutes of CPU. Edge times agree with the slow settin
 the boosted wordline peak within 2 mV. Trapezoidal integration was faster still (74 s for four
 cycles) but put the boost peak 50 mV low, so Gear was kept.
 
+**Held cells flipped in the middle of a run.** A cell holding 0 in row 12 of the tt pattern run jumped to
+1.2 V in one time step at 547.6 ns, while nothing that reaches it moved, and the read-mismatch bench
+showed the same at ff_hot in 3 of 12 samples (up to 2 bits wrong, a read line 0.8 V below the sense trip).
+ngspice's truncation-error control ignores charge changes below chgtol, 10 fC by default, and a cell
+node swings only 1 to 2 fC, so a step in which Newton landed in the other stable state was accepted.
+Every configuration now sets `chgtol=1e-15`. The row 12 flip and the read-mismatch failures are gone
+with it, at 1.65 times the CPU time of the pattern run (629 s against 382 s for the first 600 ns at tt;
+1e-16 cost 2.5 times). These were scratch copies of the pattern and read_mc decks, schematic array.
+
+**ngspice turned the supply net into a parameter.** With the periphery as one subcircuit of 122
+ports, the net vdd at the end of its instance line became the node `{vdd}` as soon as the deck held
+more `.param` lines (signoff adds a hundred spare ones), so the whole periphery ran unpowered. The
+periphery now takes VDD, VDDA and VSS as its first ports (read_access, tt and ss_cold).
+
 **`rusage totaltime` prints nothing after a `write`.** The pattern bench's CPU time comes from
 `rusage time`, which prints the total analysis time.
 
@@ -65,6 +97,20 @@ cycles) but put the boost peak 50 mV low, so Gear was kept.
 configuration, so the post scripts print `figure = value`.
 
 ## Row decoder and phase generator
+
+**The access opened before a routed controller's inputs had settled.** The controller's outputs reach
+the core as late as T_ARR = 1.2 ns after CLK. With the inputs there, the L = 0.6 um delay line opened
+the access 7 ps before the predecoder settled at ff_hot, and at ss, 1.32 V, -40 C it opened before
+the new address had arrived at all. The last four stages are now L = 1.0 um. The access opens
+2.47 ns after CLK at tt, 2.84 ns at ss_cold and 2.02 ns at ss, 1.32 V, -40 C, with at least 0.55 ns
+between the settled predecoder and the opening (bench row_periph; the crossings are in
+runs/crossings.txt). The access still ends at the falling edge, so nothing that binds moves.
+
+**The boosted wordline passed 1.6 V at the crossings.** The boost is a fixed share of VDD, so the
+highest supply with the MIM at wcs gave 1.602 V in the first cut. The capacitor is now 3.7 x 3.7 um,
+and the drawn array's wordline wire is 21 fF against the 9 fF estimated, which lowers the share
+again. The write-margin study was run again at 1.16 VDD, the boost that remains at ss_cold (see the
+study below).
 
 **The first boost capacitor was too large.** A 5 x 5 um MIM capacitor (37.5 fF) on the shared
 wordline supply VWL, which carries about 95 fF, lifted WWL to 1.55 V at tt (1.29 x VDD), so the fast
@@ -89,6 +135,36 @@ row_periph).
 
 **A block bench ran its transient twice.** ngspice in batch mode ran the deck's analysis again after
 the .control block. Ending the block with `quit` halved the run time (bench row_periph).
+
+## Array layout
+
+The array is drawn by layout/kt_array.tcl. A cell is 3.56 x 2.26 um, odd rows are mirrored so that
+neighbours share their VSS rail with its substrate tie and their VDDA rail with its n-well tie, and
+every row's tail and lift sit at the right end under one n-well on VDD. WBL and RL run on Metal3,
+WWL, RWL and VT on Metal2, the rails on Metal1. The array is 2408 um2.
+
+**The wire loads are about twice the estimates.** The estimates assumed a 3 x 2 um cell. The drawn
+wires, from the extracted netlist (`signoff extract signoff/kt_array.toml kt_array`, wire capacitance
+only), are:
+
+| Net | Extracted wire (fF) | Estimate (fF) |
+|---|---|---|
+| WWL, each row | 21.4 | 9 |
+| RWL, each row | 18.5 | 9 |
+| VT, each row | 16.1 to 19.2 | 9 |
+| TAIL, each row | 1.0 | 1 |
+| WBL, each column | 11.5 to 12.5 | 6 |
+| RL, each column | 10.7 to 11.9 | 6 |
+
+The whole array carries 1165 fF of wiring (kt_array.wiring_fF). The benches that stay schematic (the
+slices, the column slice of read_mc and the block benches) now carry the extracted figures as their
+wire loads, so the write-time walk at ss_cold sees the heavier wordline.
+
+**Probes of the array's inner nets were lost inside the core.** signoff maps a probe or `.ic` such as
+`v(xarray.xr3.xc5.q)` onto the extracted net `xr3_xc5_q` only for an instance at the top of the deck.
+Inside koktail_core the `.ic` lines stayed unmapped and ngspice stopped. The whole-core benches now
+place the periphery (koktail_periphery) and the array side by side at the top of the deck.
+koktail_core still joins the two for a user of the netlist.
 
 ## Benches and measurements
 
