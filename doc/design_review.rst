@@ -119,12 +119,13 @@ rule from the fix written into its line there.
        access opened 7 ps before the predecoder settled at ff_hot, and at ss, 1.32 V, -40 C it opened
        before the new address arrived (bench row_periph).
      - serious
-     - The last four stages of kt_phase's delay line are L = 1.0 um, so the access opens 2.0 to 3.3 ns
-       after CLK and at least 0.5 ns after inputs at T_ARR = 1.2 ns have crossed the predecoder, at
+     - The last four stages of kt_phase's delay line are L = 1.0 um, so the access opens 1.9 to 3.3 ns
+       after CLK and at least 0.45 ns after inputs at T_ARR = 1.2 ns have crossed the predecoder, at
        every corner and crossing. Every bench launches its inputs at T_ARR.
-     - Bench row_periph at the five corners and the eight crossings (``make crossings``,
-       runs/crossings.txt); rows pattern_input_margin and pattern_address_after_wordline. The flow's
-       half waits for the controller (on signoff/pending).
+     - Row input_settle_margin (bench row_periph, at least 0.3 ns) at the five corners, and
+       crossing_input_margin at ss and sf, 1.32 V, -40 C (signoff/koktail_crossings.toml); rows
+       pattern_input_margin and pattern_address_after_wordline; every crossing in
+       runs/crossings-blocks.txt. The flow's half waits for the controller (on signoff/pending).
    * - R12
      - An array-alone bench driven from standard cells leaves WWL at VDD and cannot write a 1 at
        ss_cold, so either a correct array fails or ss_cold is dropped.
@@ -156,18 +157,19 @@ rule from the fix written into its line there.
      - The boost capacitor went from 3.8 to 3.7 um square, and the drawn array's wordline is about
        twice the wire that was estimated, so the boost is a smaller share of VDD. The write keeps
        its margin at ss_cold and sf_cold.
-     - Row pattern_boost_peak at the five corners, and the pattern bench at ss, 1.32 V, -40 C and at
-       fs, 1.32 V, 85 C with the MIM at wcs (``make crossings``); rows write_time_mc and the walk at
-       sf_cold (``make write-time-sf``).
+     - Row pattern_boost_peak at the five corners, and crossing_boost_peak at ss, 1.32 V, -40 C, the
+       worst crossing (1.581 V, signoff/koktail_crossings.toml). The pattern at fs, 1.32 V, 85 C with the
+       MIM at wcs also peaked at 1.581 V (runs/crossings-pattern.txt). Row write_time_mc, and the walk
+       at sf_cold (``make write-time-sf``).
    * - R16
      - The pattern run stopped with "timestep too small" at ff, 1.08 V, 85 C, and gave no figure.
      - serious
-     - The cause is numerical. With the default chgtol of 10 fC, larger than the charge a cell node
-       swings, ngspice's truncation-error control let a held cell jump to its other state in one
-       step. The same runs of the present design finished but read back flipped cells. Every
-       configuration now sets chgtol = 1 fC, and the run completes at every crossing.
-     - The pattern bench at ff, 1.08 V, 85 C and at the two highest-boost crossings
-       (``make crossings``); rows pattern and pattern_tt.
+     - The cause is numerical. Newton gave up while a cell flipped regeneratively, and the abort was
+       reported on an unrelated node. The same search also found held cells that jumped to their
+       other state in one step, because the default chgtol of 10 fC is larger than the charge a cell
+       node swings. Every configuration now sets chgtol = 1 fC and a 100 TOhm shunt on every node.
+     - The pattern bench at ff, 1.08 V, 85 C and at the two highest-boost crossings, 0 errors
+       (runs/crossings-pattern.txt); rows pattern and pattern_tt; the write-time walk at sf_cold.
    * - R17
      - A 1 ms hold at ss_cold shows only that nothing moved within 1 ms, since a cell that has lost
        bistability at vret may take longer than that to move.

@@ -85,6 +85,17 @@ Every configuration now sets `chgtol=1e-15`. The row 12 flip and the read-mismat
 with it, at 1.65 times the CPU time of the pattern run (629 s against 382 s for the first 600 ns at tt;
 1e-16 cost 2.5 times). These were scratch copies of the pattern and read_mc decks, schematic array.
 
+**Newton stalled while a cell flipped.** With chgtol set, one of 40 mismatch runs of the write-time walk
+at sf_cold (sample 16) still stopped with "timestep too small" at 308.8 ns, reported on the internal
+node of the bench's clock buffer. It is the same abort that the first cut met in the pattern run at ff,
+1.08 V, 85 C. The waveforms of a run that got through show nothing else moving at that time but the
+written cell, whose Q was crossing 90% in its regenerative flip. The reported node was only where the
+iteration gave up. A shunt of 100 TOhm from every node to ground (`rshunt=1e14`, 10 fA at 1 V) lets the
+run finish, at no extra CPU time, with the same write time as a 0.1 ns step limit (0.87 against 0.82 ns
+for that sample). A tighter reltol of 1e-4 finished too, at 2.6 times the CPU time. The shunt adds about
+3 pA to the array's hold current. That matters only for the hold current at ss_cold in the retention
+bench (25 pA), a printed figure that no row judges.
+
 **ngspice turned the supply net into a parameter.** With the periphery as one subcircuit of 122
 ports, the net vdd at the end of its instance line became the node `{vdd}` as soon as the deck held
 more `.param` lines (signoff adds a hundred spare ones), so the whole periphery ran unpowered. The
@@ -135,6 +146,37 @@ row_periph).
 
 **A block bench ran its transient twice.** ngspice in batch mode ran the deck's analysis again after
 the .control block. Ending the block with `quit` halved the run time (bench row_periph).
+
+## Crossings
+
+The five corners leave out crossings that the ranges allow. `make crossings` runs every block bench
+once at eight of them (benches/crossings.toml), the read slice with two mismatch draws, the static hold,
+and the whole pattern at three. Nothing failed. The records are runs/crossings-*.txt, made with
+`chgtol=1e-15` but before the shunt of 100 TOhm was added to the options. The block benches are
+schematic; the pattern runs use the extracted array.
+
+| Crossing | Access opens (ns) | Input margin (ns) | WWL peak, row_periph (V) | Boosted write margin (mV) | Read, read_mc (ns) |
+|---|---|---|---|---|---|
+| ss, 1.32 V, -40 C | 2.02 | 0.55 | 1.539 | 242 | 0.50 |
+| ff, 1.08 V, 85 C | 2.91 | 1.43 | 1.229 | 319 | 0.44 |
+| sf, 1.32 V, -40 C | 1.87 | 0.46 | 1.523 | 254 | 0.39 |
+| fs, 1.08 V, 85 C | 3.25 | 1.68 | 1.243 | 269 | 0.57 |
+| ff, 1.32 V, 85 C, MIM wcs | 2.31 | 0.90 | 1.534 | 494 | 0.33 |
+| fs, 1.32 V, 85 C, MIM wcs | 2.49 | 1.02 | 1.536 | 452 | 0.40 |
+| ss, 1.08 V, -40 C, MIM bcs | 2.84 | 1.22 | 1.233 | 82 | 0.87 |
+| sf, 1.08 V, -40 C, MIM bcs | 2.52 | 1.00 | 1.231 | 88 | 0.67 |
+
+The input margin is the time from the settled predecoder to the opened access, for inputs at T_ARR.
+The boosted write margin is cell_margin's ceiling of Q against the PL/NL trip point with the wordline
+at 1.16 VDD, so it does not follow the MIM corner. The read slice read no bit wrong, and the lowest read
+line in a read of a 0 stayed 417 mV above the sense trip. The hold margin at 0.85 V was at least 366 mV
+(344 mV over 40 mismatch runs at each crossing).
+
+The whole pattern read back every bit at ff, 1.08 V, 85 C (where the first cut stopped), at ss,
+1.32 V, -40 C and at fs, 1.32 V, 85 C with the MIM at wcs. The boosted wordline peaked at 1.581 V at
+the last two, against 1.602 and 1.601 V in the first cut. The pattern's peak sits 42 mV above the
+row_periph figure, so the row at the worst crossing is held on the pattern bench
+(signoff/koktail_crossings.toml).
 
 ## Array layout
 
