@@ -89,12 +89,15 @@ with it, at 1.65 times the CPU time of the pattern run (629 s against 382 s for 
 at sf_cold (sample 16) still stopped with "timestep too small" at 308.8 ns, reported on the internal
 node of the bench's clock buffer. It is the same abort that the first cut met in the pattern run at ff,
 1.08 V, 85 C. The waveforms of a run that got through show nothing else moving at that time but the
-written cell, whose Q was crossing 90% in its regenerative flip. The reported node was only where the
-iteration gave up. A shunt of 100 TOhm from every node to ground (`rshunt=1e14`, 10 fA at 1 V) lets the
-run finish, at no extra CPU time, with the same write time as a 0.1 ns step limit (0.87 against 0.82 ns
-for that sample). A tighter reltol of 1e-4 finished too, at 2.6 times the CPU time. The shunt adds about
-3 pA to the array's hold current. That matters only for the hold current at ss_cold in the retention
-bench (25 pA), a printed figure that no row judges.
+written cell, whose Q was crossing 90% in its regenerative flip, so the reported node was only where the
+iteration gave up. On that sample a shunt from every node to ground (`rshunt`) of 1 TOhm or of
+100 TOhm, or a 0.1 ns step limit, let the run finish with the same write time (0.87 ns against
+0.82 ns), while 100 Newton iterations a step did not help and a reltol of 1e-4 finished at 2.6 times
+the CPU time (scratch copies of that sample's deck). In the next CI run the pattern still stopped the
+same way at ss_cold (649.6 ns) and sf_cold (828.8 ns) with 100 TOhm, both in the middle of a write, so
+every configuration now sets `rshunt=1e12`. The shunt draws 1 pA at 1 V, which adds about 0.3 nA to
+the array's hold current at tt (the 256 nodes held at VDDA) and dominates only the 25 pA hold current
+at ss_cold that the retention bench prints and no row judges.
 
 **ngspice turned the supply net into a parameter.** With the periphery as one subcircuit of 122
 ports, the net vdd at the end of its instance line became the node `{vdd}` as soon as the deck held
@@ -152,7 +155,7 @@ the .control block. Ending the block with `quit` halved the run time (bench row_
 The five corners leave out crossings that the ranges allow. `make crossings` runs every block bench
 once at eight of them (benches/crossings.toml), the read slice with two mismatch draws, the static hold,
 and the whole pattern at three. Nothing failed. The records are runs/crossings-*.txt, made with
-`chgtol=1e-15` but before the shunt of 100 TOhm was added to the options. The block benches are
+`chgtol=1e-15` but before the shunt on every node was added to the options. The block benches are
 schematic; the pattern runs use the extracted array.
 
 | Crossing | Access opens (ns) | Input margin (ns) | WWL peak, row_periph (V) | Boosted write margin (mV) | Read, read_mc (ns) |
