@@ -167,7 +167,8 @@ rule from the fix written into its line there.
      - The cause is numerical. Newton gave up while a cell flipped regeneratively, and the abort was
        reported on an unrelated node. The same search also found held cells that jumped to their
        other state in one step, because the default chgtol of 10 fC is larger than the charge a cell
-       node swings. Every configuration now sets chgtol = 1 fC and a 1 TOhm shunt on every node.
+       node swings. Every configuration now sets chgtol = 1 fC and abstol = 0.1 pA, and the decks of the
+       whole core and the write-time walk limit the step to 0.1 ns.
      - The pattern bench at ff, 1.08 V, 85 C and at the two highest-boost crossings, 0 errors
        (runs/crossings-pattern.txt); rows pattern and pattern_tt; the write-time walk at sf_cold.
    * - R17

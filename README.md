@@ -31,47 +31,66 @@ VDD by a MIM capacitor, since a single NMOS cannot pass a high enough 1 at the s
 
 ## Results
 
-All figures come from schematic simulations of the transistor netlists, with estimated wire loads,
-made by the benches named in the table through `signoff sim` (the bench at one corner) or
-`signoff run` (every row). No layout has been drawn yet, so nothing here is extracted.
+The array is drawn (layout/kt_array.tcl, 2408 um2, doc/kt_array_layout.png) and clean in the kit's
+KLayout DRC, Magic's DRC and LVS (signoff/kt_array.toml). Benches that name kt_array simulate the
+extracted array (capacitance only) beside the periphery's schematics. The slices, the column slice and
+the block benches stay schematic, with the extracted wire loads as estimates. Every figure below comes
+from the CI run of `.ci/run` on a clean clone (`signoff run` on each configuration), unless a run is
+named.
 
-Rows of the specification (signoff/koktail.limits.toml). Each figure is the worst over the corners
-or mismatch runs named, from one whole `signoff run signoff/koktail.toml` as CI runs it; the same
-figures came from `signoff sim signoff/koktail.toml BENCH --corner CORNER` for each bench alone.
+Rows of the specification (signoff/koktail.limits.toml), worst over the corners or mismatch runs named:
 
 | Row | Limit | Figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| pattern_tt | 0 bits wrong | 0 | tt | pattern | schematic |
-| pattern | 0 bits wrong, extracted array | 0 | all five corners | pattern | schematic (no layout yet) |
-| read_access | at most 6 ns, extracted array | 0.62 ns | ss_cold | read_access | schematic (no layout yet) |
-| write_time_mc | at most 3 ns in 40 mismatch runs | 1.80 ns (1.26 to 1.80 ns, sigma 0.12 ns) | ss_cold, 40 runs | write_time | schematic |
-| retention | 0 bits wrong after a hold at 0.85 V | 0 | all five corners | retention | schematic |
-| retention_mc | 0 bits wrong after a hold at 0.85 V, 40 mismatch runs | 0 | ff_hot, 40 runs | retention | schematic |
-| hold_current_tt | at most 150 nA | 17.8 nA | tt | hold_current | schematic |
-| hold_current_ff | at most 4 uA | 1.51 uA | ff_hot | hold_current | schematic |
+| pattern_tt | 0 bits wrong | 0 | tt | pattern | extracted array |
+| pattern | 0 bits wrong, extracted array | 0 | all five corners | pattern | extracted array |
+| read_access | at most 6 ns, extracted array | 0.797 ns | ss_cold | read_access | extracted array |
+| write_time_mc | at most 3 ns in 40 mismatch runs | 1.94 ns (1.32 to 1.94 ns) | ss_cold, 40 runs | write_time | schematic slice |
+| retention | 0 bits wrong after a hold at 0.85 V | 0 | all five corners | retention | schematic slice |
+| retention_mc | 0 bits wrong after a hold at 0.85 V, 40 mismatch runs | 0 | ff_hot, 40 runs | retention | schematic slice |
+| hold_current_tt | at most 150 nA | 17.7 nA | tt | hold_current | extracted array |
+| hold_current_ff | at most 4 uA | 1.51 uA | ff_hot | hold_current | extracted array |
 | model_read_access | within 15% | not built | | | model |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | | |
 | flow_setup_slack, flow_hold_slack, flow_route | no negative slack, no violation | not built | | | |
-| retention_0v7 (stretch) | 0 bits wrong after a hold at 0.7 V | 0 | all five corners | retention | schematic |
-| hold_current_60na (stretch) | at most 60 nA | 17.8 nA | tt | hold_current | schematic |
+| retention_0v7 (stretch) | 0 bits wrong after a hold at 0.7 V | 0 | all five corners | retention | schematic slice |
+| hold_current_60na (stretch) | at most 60 nA | 17.7 nA | tt | hold_current | extracted array |
 
-Rows of our own, from the design review (signoff/koktail.toml), all from bench pattern on the
-schematic, worst over the five corners:
+Rows of our own (signoff/koktail.toml unless named), from the design review:
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| pattern_tail_order: TAIL above 90% before WWL below 90% | at least 0 ns | 0.42 ns | ff_hot |
-| pattern_boost_peak: highest boosted WWL | at most 1.6 V | 1.58 V | fs_hot |
-| pattern_bitline_after_wordline: WWL below 10% before WBL moves | at least 0 ns | 0.45 ns | ff_hot |
-| pattern_address_after_wordline: WWL below 10% before the next address | at least 0 ns | 9.15 ns | ss_cold |
-| pattern_input_margin: wordline opens after the last input edge | at least 0 ns | 0.94 ns | ff_hot |
-| pattern_wordline_glitch: highest level on an unopened wordline | at most 0.2 V | 14 mV | ff_hot |
-| retention_supplies: VDDA at the retention read-back | 1.07 to 1.09 V | 1.08 V | all five corners |
+| pattern_tail_order: TAIL above 90% before WWL below 90% | at least 0 ns | 0.481 ns (ff_hot) | five corners |
+| pattern_boost_peak: highest boosted WWL | at most 1.6 V | 1.56 V (fs_hot) | five corners |
+| pattern_bitline_after_wordline: WWL below 10% before WBL moves | at least 0 ns | 0.44 ns (ff_hot) | five corners |
+| pattern_address_after_wordline: WWL below 10% before the next address | at least 0 ns | 9.7 ns (ss_cold) | five corners |
+| pattern_input_margin: wordline opens after the last input edge | at least 0 ns | 1.36 ns (ff_hot) | five corners |
+| pattern_wordline_glitch: highest level on an unopened wordline | at most 0.2 V | 0.0715 V (ff_hot) | five corners |
+| input_settle_margin: inputs at T_ARR settled before the access opens (row_periph) | at least 0.3 ns | 0.906 ns (ff_hot) | five corners |
+| retention_supplies: VDDA at the retention read-back | 1.07 to 1.09 V | 1.08 V (tt) | five corners |
+| hold_static: N-curve margin of one cell at 0.85 V (hold_margin) | at least 0 mV | 366 mV (fs_hot) | five corners |
+| hold_static_mc: the same, 40 mismatch runs | at least 0 mV | 365 mV (ff_hot) | ss_cold and ff_hot |
+| read_mc_errors: lone 1 against the keeper, lone 0 under fifteen leaking 1s (read_mc) | 0 bits | 0 | ss_cold and ff_hot, 40 runs each |
+| read_mc_time: read time on that column slice | at most 6 ns | 0.963 ns (ss_cold; 0.276 at the fastest) | ss_cold and ff_hot, 40 runs each |
+| array_row_errors: a word and its inverse in one row of the drawn array | 0 bits | 0 | tt, ss_cold, ff_hot |
+| crossing_input_margin (signoff/koktail_crossings.toml) | at least 0.3 ns | 0.459 ns (sf_cold_hv) | ss and sf at 1.32 V, -40 C |
+| crossing_boost_peak (signoff/koktail_crossings.toml) | at most 1.6 V | 1.58 V (ss_cold_hv) | ss, 1.32 V, -40 C, MIM at wcs |
+| crossing_pattern (signoff/koktail_crossings.toml) | 0 bits | 0 | ss, 1.32 V, -40 C, MIM at wcs |
 
-The same write-time walk at sf_cold, 40 mismatch runs, gives at most 1.03 ns (runs/write_time_sf_cold.txt,
-from `make write-time-sf`). The whole macro draws 38.5 nA in standby at tt (VDD and VDDA, all zeros) and 2.80 uA at ff_hot (all
-ones), from bench hold_current. The read access time inside the pattern run is 0.62 ns at ss_cold and
-0.25 ns at ff_hot (pattern.t_read_ns).
+Two rows of signoff/kt_array.toml stand open with a reason that starts with 'tool:' (signoff/pending).
+array_row_errors is refused there because the periphery that drives the array has no layout, and the
+same row in signoff/koktail.toml stands in. rules_violations is refused because layout/rules.py reads
+the GDS and not the netlist, and `make rules` stands in (0 violations of LU.b and the wide-metal
+spacing rules). Both planted faults of that configuration are caught by LVS: a via left out between
+the VDDA column and one rail, and a cell schematic with a 10 um NR.
+
+Records of runs too long for CI, in runs/: the write-time walk at sf_cold (`make write-time-sf`) ran 39
+of its 40 mismatch runs, 0.77 to 0.95 ns with every bit written, and the 40th stopped with "timestep
+too small"; it was made before the 0.1 ns step limit that cured that abort (doc/design_notes.md,
+Simulation), and was not repeated. `make crossings` ran every block bench at eight crossings and the
+whole pattern at three with no failure (doc/design_notes.md, Crossings). The whole macro draws
+38.5 nA (all zeros) in standby at tt and 2.80 uA (all ones) at ff_hot (VDD and VDDA, bench hold_current, extracted
+array).
 
 ## Tools
 
@@ -94,7 +113,8 @@ make test
 
 `make pattern` netlists the leaf cells, draws the array with Magic and extracts it, then simulates
 65 cycles of the whole core. The simulation alone took 28 minutes of CPU at tt (1680 s of analysis,
-pattern.cpu_s), so expect about half an hour before the verdict appears.
+pattern.cpu_s), so expect about half an hour before the verdict appears. With the 0.1 ns step limit that
+the runs now use, the CI run took 36 minutes of CPU for each pattern corner on a fully loaded machine.
 
 `make signoff` runs every row of signoff/koktail.toml, and `.ci/run` does what CI does (netlists,
 the drawn array, our own layout rules, tests, `signoff run` on every configuration in signoff/, and

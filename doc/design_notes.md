@@ -90,14 +90,14 @@ at sf_cold (sample 16) still stopped with "timestep too small" at 308.8 ns, repo
 node of the bench's clock buffer. It is the same abort that the first cut met in the pattern run at ff,
 1.08 V, 85 C. The waveforms of a run that got through show nothing else moving at that time but the
 written cell, whose Q was crossing 90% in its regenerative flip, so the reported node was only where the
-iteration gave up. On that sample a shunt from every node to ground (`rshunt`) of 1 TOhm or of
-100 TOhm, or a 0.1 ns step limit, let the run finish with the same write time (0.87 ns against
-0.82 ns), while 100 Newton iterations a step did not help and a reltol of 1e-4 finished at 2.6 times
-the CPU time (scratch copies of that sample's deck). In the next CI run the pattern still stopped the
-same way at ss_cold (649.6 ns) and sf_cold (828.8 ns) with 100 TOhm, both in the middle of a write, so
-every configuration now sets `rshunt=1e12`. The shunt draws 1 pA at 1 V, which adds about 0.3 nA to
-the array's hold current at tt (the 256 nodes held at VDDA) and dominates only the 25 pA hold current
-at ss_cold that the retention bench prints and no row judges.
+iteration gave up. A shunt of 1 or 100 TOhm from every node to ground let that sample finish, but the
+pattern run in CI then stopped the same way at ss_cold, in the middle of a write at 129.6 ns with
+1 TOhm and at 649.6 ns with 100 TOhm, and at sf_cold at 828.8 ns. Scratch copies of those decks, run to
+just past the abort, finished with a 0.1 ns step limit (with or without the shunt) or with abstol at
+0.1 pA, while 100 Newton iterations a step, a second-order limit on Gear and a vntol of 0.1 uV did not.
+The whole-core and write-time decks now limit the step to 0.1 ns and every configuration sets
+`abstol=1e-13`; the shunt is gone. In the busy cycles the shorter step cost almost nothing (220 s
+against 216 s for the first 140 ns at ss_cold).
 
 **ngspice turned the supply net into a parameter.** With the periphery as one subcircuit of 122
 ports, the net vdd at the end of its instance line became the node `{vdd}` as soon as the deck held
@@ -155,7 +155,7 @@ the .control block. Ending the block with `quit` halved the run time (bench row_
 The five corners leave out crossings that the ranges allow. `make crossings` runs every block bench
 once at eight of them (benches/crossings.toml), the read slice with two mismatch draws, the static hold,
 and the whole pattern at three. Nothing failed. The records are runs/crossings-*.txt, made with
-`chgtol=1e-15` but before the shunt on every node was added to the options. The block benches are
+`chgtol=1e-15` but before abstol and the 0.1 ns step limit were set. The block benches are
 schematic; the pattern runs use the extracted array.
 
 | Crossing | Access opens (ns) | Input margin (ns) | WWL peak, row_periph (V) | Boosted write margin (mV) | Read, read_mc (ns) |
@@ -221,21 +221,27 @@ and the header is now split at the line that starts with "Variables:".
 
 A 1 is written through NW alone as a source follower, so Q can rise no higher than a threshold below
 the wordline. The study compares that ceiling with the trip point of the PL/NL inverter, which must be
-crossed for the cell to flip, for two ways of raising the ceiling: the bootstrapped wordline (about
-1.21 x VDD) with a short NR, and a long, low-threshold NR with the wordline at VDD. The ceilings are
-taken with VT lifted by ML and 1 uA drawn from Q (bench cell_margin, `make write-margin`).
+crossed for the cell to flip, for two ways of raising the ceiling: the bootstrapped wordline with a
+short NR, and a long, low-threshold NR with the wordline at VDD. The ceilings are taken with VT lifted
+by ML and 1 uA drawn from Q (bench cell_margin, `make write-margin`, runs/cell_margin.txt). The study
+chose the boost at 1.21 VDD. The drawn array with the 3.7 um capacitor boosts only to 1.16 VDD at
+ss_cold, so the bench now takes that level, and the boosted columns below are at 1.16 VDD for
+ss_cold, sf_cold and ff_hot. The tt and fs_hot rows are still the first study's, at 1.21 VDD.
 
 | Corner | PL/NL trip (mV) | Ceiling, WWL at VDD (mV) | Ceiling, boosted (mV) | Margin at VDD (mV) | Margin boosted (mV) |
 |---|---|---|---|---|---|
-| tt | 540 | 717 | 869 | 177 | 328 |
-| ss_cold | 530 | 509 | 656 | -21 | 126 |
-| sf_cold | 552 | 547 | 683 | -5 | 131 |
-| ff_hot | 536 | 917 | 1078 | 381 | 542 |
-| fs_hot | 525 | 854 | 1026 | 329 | 502 |
+| tt (1.21 VDD) | 540 | 717 | 869 | 177 | 328 |
+| ss_cold | 530 | 509 | 612 | -21 | 82 |
+| sf_cold | 552 | 547 | 640 | -5 | 88 |
+| ff_hot | 536 | 917 | 1029 | 381 | 493 |
+| fs_hot (1.21 VDD) | 525 | 854 | 1026 | 329 | 502 |
 
-Over 40 mismatch runs at ss_cold the boosted margin was 124.6 mV on average with a sigma of 20.3 mV,
-and never below 78.8 mV. At sf_cold it was 129.8 mV (sigma 20.1 mV), at least 82.8 mV. These runs were
-scratch copies of the cell_margin deck with the kit's mismatch models and seeds 1 to 40.
+At 1.21 VDD, over 40 mismatch runs at ss_cold, the boosted margin was 124.6 mV on average with a sigma
+of 20.3 mV, and never below 78.8 mV. At sf_cold it was 129.8 mV (sigma 20.1 mV), at least 82.8 mV.
+These runs were scratch copies of the cell_margin deck with the kit's mismatch models and seeds 1 to
+40, and they were not repeated at 1.16 VDD. With the same sigma the least of 40 runs would sit near
+35 mV, an estimate. The binding check is the write-time walk over 40 mismatch runs at ss_cold, which
+writes with the real boost (row write_time_mc).
 
 The long NR was tried at 0.15 um width without the boost.
 
@@ -254,18 +260,22 @@ and NR is 0.5 um long only to hold written zeros low against the lifted VT.
 
 ## CPU time of a CI run
 
-Every run uses one ngspice thread. The times are the run times of `signoff sim` on this machine,
-for the benches as they stand; pattern.cpu_s gives the analysis time of each pattern run.
+Every run uses one ngspice thread. The table gives the analysis time that ngspice reported in each run
+of the last `.ci/run` on a clean clone, on this machine with 8 cores, all busy.
 
 | Runs | Count | Minutes each | CPU minutes |
 |---|---|---|---|
-| pattern, whole core, 65 cycles | 5 | 15.5 to 17.7 | 82 |
-| read_access, whole core, 4 cycles | 1 | 1.2 | 1 |
-| write_time_mc, one-row slice, 18 cycles | 40 | 1.8 | 73 |
-| retention and its stretch row, two-row slice | 10 | 0.9 | 9 |
-| retention_mc, two-row slice | 40 | 0.9 | 36 |
-| hold_current, two idle cores | 2 | 1.5 | 3 |
-| planted fault long_nr (hold_current at tt) | 1 | 1.5 | 2 |
+| pattern, whole core, extracted array, 65 cycles | 5 | 36.4 | 182 |
+| pattern at ss, 1.32 V, -40 C (koktail_crossings) | 1 | 38.1 | 38 |
+| write_time_mc, write slice, 18 cycles | 40 | 2.9 | 117 |
+| retention and its stretch row, retention_mc, two-row slice | 50 | 1.0 | 50 |
+| read_mc, two-column slice | 80 | 0.43 | 34 |
+| array_row, both configurations | 6 | 2.4 to 4.3 | 20 |
+| read_access, hold_current, row_periph, hold_margin | 10 | up to 3.3 | 8 |
 
-That is about 206 CPU-minutes. The whole `.ci/run` on a clean clone took 24 minutes on 8 cores, with
-180 minutes of user CPU time; on 2 cores it would take about an hour and a half.
+That is about 450 CPU-minutes. The whole `.ci/run` took 54 minutes of wall time and 411 minutes of user
+CPU, over the 30-minute aim. chgtol and the 0.1 ns step limit, which the held cells and the flipping
+cells need, cost 1.3 to 1.8 times the CPU time of the first cut's settings. The write-time walk was
+shortened first, as planned: its slice has no sense stages (the walk reads nothing), which took a run
+from 190 s to 143 s, while it still writes a lone 1 into every column. It was not cut further, since
+each of the sixteen columns needs its own write of a lone 1.
