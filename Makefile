@@ -9,7 +9,7 @@ SHELL := /bin/bash
 LEAVES := kt_bitcell kt_predec kt_wldrv kt_boost kt_phase kt_precharge kt_sense kt_wdrv
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists layout rules layout-png pattern signoff test write-time-sf write-margin crossings crossings-blocks crossings-read crossings-hold crossings-pattern clean
+.PHONY: all netlists layout rules layout-png cosim pattern signoff test write-time-sf write-margin crossings crossings-blocks crossings-read crossings-hold crossings-pattern model-params hold-temperature retention-sweep plots clean
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python
 
@@ -25,13 +25,24 @@ build/netlists/%.spice: cells/%.sch
 		--tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlists $<
 	@test -s $@
 
-pattern: netlists layout
+pattern: netlists layout cosim
 	signoff sim $(CONFIG) pattern --corner tt
+
+# kt_ctrl and kt_bist compiled by Verilator for ngspice's d_cosim, which the pattern deck loads.
+# vlnggen exits with status 0 even where Verilator or the compiler failed, so the folder is emptied
+# first, the library must exist afterwards, and its port lines must be those the deck wires.
+cosim:
+	rm -rf build/cosim
+	@mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen ../../benches/cosim/kt_ctrl_cosim.v ../../rtl/kt_ctrl.sv ../../rtl/kt_bist.sv
+	@test -s build/cosim/kt_ctrl_cosim.so || { echo "cosim: vlnggen built no library" >&2; exit 1; }
+	grep -hv '^/\*' build/cosim/kt_ctrl_cosim_obj_dir/inputs.h build/cosim/kt_ctrl_cosim_obj_dir/outputs.h \
+		| diff <(grep -v '^#' benches/cosim/ports.txt) - || { rm -f build/cosim/kt_ctrl_cosim.so; exit 1; }
 
 signoff: netlists layout
 	signoff run $(CONFIG)
 
-test: netlists
+test: netlists cosim
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # Recorded runs, too long for CI. Each writes what signoff printed into runs/, failures too.
@@ -97,5 +108,44 @@ crossings-pattern: netlists layout
 	-signoff sim benches/crossings.toml pattern --corner $(CROSSING_PATTERN) \
 		-j $(JOBS) --out build/signoff/$@ 2>&1 | tee -a runs/$@.txt
 
+# The timed model's parameters at the five corners, from the model bench. A corner whose bench fails
+# leaves no file behind, so nothing stale is copied into model/params/.
+MODEL_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+MODEL_JOBS ?= 3
+
+model-params: netlists layout
+	rm -f build/model/koktail_*.svh
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) --out build/signoff/model_params
+	@mkdir -p model/params
+	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do cp build/model/koktail_$$corner.svh model/params/ || exit 1; done
+
 clean:
 	rm -rf build
+
+# Recorded sweeps for the datasheet, outside CI's corners. Rows whose limits belong to one corner are judged
+# at every point, so signoff exits non-zero on a clean sweep too. The status and CPU time go into the record,
+# and doc/plots.py fails on any point that is missing from it.
+HOLD_TEMPERATURES := -40,0,27,55,85
+RETENTION_LEVELS := 0.85,0.7,0.6,0.5,0.4,0.35,0.3,0.25,0.225,0.2,0.175,0.15,0.1
+SWEEP_TIME := /usr/bin/time -f '\# CPU time %U s user, %S s system, %e s elapsed'
+SWEEP_NETLIST = cells=(build/plots_work/$(1)/spec/*/*/cells.spice); \
+	echo "\# netlist: $$(grep -l 'kt_array, extracted by Magic' "$${cells[@]}" | wc -l) of $$(ls "$${cells[@]}" | wc -l) runs with the extracted kt_array" >> runs/$(1).txt
+
+hold-temperature: netlists layout
+	@mkdir -p runs
+	@echo "# Written by make hold-temperature: bench hold_current on the extracted array at tt (1.2 V) and ff_hot (1.32 V), temp $(HOLD_TEMPERATURES) C" > runs/hold_temperature.txt
+	-$(SWEEP_TIME) signoff sim $(CONFIG) hold_current --corner tt,ff_hot --at temp=$(HOLD_TEMPERATURES) \
+		-j $(JOBS) --out build/plots_work/hold_temperature 2>&1 | tee -a runs/hold_temperature.txt
+	$(call SWEEP_NETLIST,hold_temperature)
+
+retention-sweep: netlists
+	@mkdir -p runs
+	@echo "# Written by make retention-sweep: bench retention on the schematic slice at ff_hot and fs_hot, vret $(RETENTION_LEVELS) V, vread 1.08 V" > runs/retention_sweep.txt
+	-$(SWEEP_TIME) signoff sim $(CONFIG) retention --corner ff_hot,fs_hot --samples 0 --at vret=$(RETENTION_LEVELS) --at vread=1.08 \
+		-j $(JOBS) --out build/plots_work/retention_sweep 2>&1 | tee -a runs/retention_sweep.txt
+	$(call SWEEP_NETLIST,retention_sweep)
+
+# matplotlib serves these figures alone, so CI does not install it.
+plots:
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 doc/plots.py

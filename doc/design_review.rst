@@ -5,8 +5,7 @@ Before the first circuit was drawn, the plan of koktail was read against the req
 concrete cases were worked through it by hand. Each finding below is a case that failed
 on the plan, with what was changed and where the project checks it now. A second reading of the plan
 added the cases C1 to C3, and a reading of the plan for the drawn array, the model and the logic,
-with the first cut measured at the crossings of the ranges, added R10 to R17. "Not built yet" means that the part is still on signoff/pending, with the
-rule from the fix written into its line there.
+with the first cut measured at the crossings of the ranges, added R10 to R17. Every fix is now built, and each row names the check that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +66,10 @@ rule from the fix written into its line there.
      - The model was fitted on another netlist than the one it is judged on.
      - serious
      - The model takes its read parameters from a bench on the same netlist as the comparison.
-     - Not built yet (the model is on signoff/pending).
+     - The model bench (benches/model_bench.py): its read-path bench drives one row and one column of
+       the extracted array through the real kt_phase, kt_rowdec, precharge, keeper, sense and latch,
+       and the whole-core reference reads the same extracted array. Row model_read_access at the five
+       corners.
    * - R8
      - A planted layout fault can reach only nets labelled in the top cell, and kind models runs no
        DRC or LVS.
@@ -89,21 +91,23 @@ rule from the fix written into its line there.
      - The pattern bench launches every input at the latest arrival the controller may have, and
        the wordline must open after the last input edge. The controller's flow must constrain its
        outputs to that arrival. The arrival was 0.6 ns after CLK here and is T_ARR = 1.2 ns since R11.
-     - Row pattern_input_margin at every corner. The flow constraint is not built yet (on
-       signoff/pending).
+     - Row pattern_input_margin at every corner, with the controller's outputs at T_ARR. The flow's
+       SDC constrains the controller's outputs to T_ARR (row flow_setup_slack).
    * - C2
      - The self-test's retention pause had no defined end. A fixed count could resume accesses
        while VDDA is still low.
      - serious
      - A paused output and an explicit resume input. CE stays low until resume.
-     - Not built yet (the self-test is on signoff/pending, with this rule).
+     - Logic bench (row logic_bench): pauses of 1, 2, 17, 1000 and 5000 cycles at 0.85 V pass, no
+       access is launched during a pause, and a pause below the retention level fails.
    * - C3
      - The model's read time could be compared with the very run that gave its parameter, so the
        error is near zero by construction.
      - serious
-     - The reference read time comes from the whole-core pattern run at each corner
-       (pattern.t_read_ns); the model's parameters come from a separate block bench.
-     - Not built yet (the model is on signoff/pending); pattern.t_read_ns is printed now.
+     - The model's parameters come from block benches, and its reference read is a whole-core run in
+       the same model bench, since benches share no results (R7 and R14 set its netlist and its
+       sequence).
+     - Row model_read_access at the five corners (bench model).
    * - R10
      - A self-test command passes kt_ctrl's register, so its read data is sampled two edges after
        kt_bist presents it. Comparing at the first edge checks the previous read, and a clean array
@@ -111,7 +115,10 @@ rule from the fix written into its line there.
      - serious
      - The expected data and address travel with the command through a two-stage pipeline, and
        PAUSED and DONE rise only after the last access of the element has closed.
-     - Waits for the controller and its logic bench (on signoff/pending).
+     - The logic bench (benches/logic/tb_logic.sv, row logic_bench): a clean array passes, each
+       injected fault reports its first address, PAUSED is checked against the close of the last
+       write and DONE against the last compare, and VDDA is lowered in the cycle that PAUSED rises.
+       The planted fault bist_early_compare (the R10 slip) fails it.
    * - R11
      - A registered controller output through the clock tree, a flop and a port buffer reaches the
        core 0.72 to 0.88 ns after CLK at the flow's slow corner, while kt_phase opened the access
@@ -125,7 +132,11 @@ rule from the fix written into its line there.
      - Row input_settle_margin (bench row_periph, at least 0.3 ns) at the five corners, and
        crossing_input_margin at ss and sf, 1.32 V, -40 C (signoff/koktail_crossings.toml); rows
        pattern_input_margin and pattern_address_after_wordline; every crossing in
-       runs/crossings-blocks.txt. The flow's half waits for the controller (on signoff/pending).
+       runs/crossings-blocks.txt. The flow (flow/run_flow.py, rows flow_setup_slack and
+       flow_hold_slack) constrains the controller's outputs to reach the core by T_ARR at its slow and
+       fast corners with the 5% derate. The pattern bench runs the controller through d_cosim, and its
+       outputs reach the core at T_ARR (pattern.t_input_arrival_ns). The planted fault
+       short_delay_line fails input_settle_margin.
    * - R12
      - An array-alone bench driven from standard cells leaves WWL at VDD and cannot write a 1 at
        ss_cold, so either a correct array fails or ss_cold is dropped.
@@ -138,17 +149,18 @@ rule from the fix written into its line there.
    * - R13
      - The CPU table left out the controller's transistors and the reruns of the planted faults.
      - serious
-     - The controller will run compiled inside ngspice. The tt pattern run was timed again on the
-       extracted array, and the CPU table of the design notes counts every run of CI.
-     - The CPU table and CI wall time in doc/design_notes.md. The controller's half waits for the
-       controller.
+     - The controller runs compiled inside ngspice (Verilator through d_cosim). The tt pattern run was
+       timed again on the extracted array with the controller, and the CPU table of the design notes
+       counts every run of CI.
+     - The CPU table and CI wall time in doc/design_notes.md, with the tt pattern run's pattern.cpu_s.
    * - R14
      - The model's reference read can leave DOUT without an edge, so the reference reads near zero
        and a correct model fails.
      - serious
      - The reference writes 0x0000 and 0xFFFF into two words and times only reads that follow a read
        of the opposite word.
-     - Waits for the model (on signoff/pending).
+     - Row model_read_access at the five corners (bench model). Icarus runs the same sequence, and
+       both time only the reads that follow a read of the opposite word.
    * - R15
      - The bootstrapped wordline peaked at 1.602 V at ss, 1.32 V, -40 C with the MIM at wcs, and at
        1.601 V at fs, 1.32 V, 85 C with the MIM at wcs, above our own 1.6 V row and within 50 mV of

@@ -14,6 +14,7 @@ import synthetic  # noqa: E402
 SUPPLY = synthetic.SUPPLY
 CLEAN = synthetic.pattern_run()
 CYCLES = plan.cycles()
+WRITES = [index for index, cycle in enumerate(CYCLES) if cycle[0] == "write"]
 
 
 def edges(waves):
@@ -48,12 +49,13 @@ class WriteOrder(unittest.TestCase):
         # A dip of TAIL before its fall, and one of WWL while boosted, leave the margin as it is.
         waves = {name: values.copy() for name, values in CLEAN.items()}
         time = CLEAN["time"]
-        waves["v(tail0)"][(time > drive.edge(0) + 0.6e-9) & (time < drive.edge(0) + 0.7e-9)] = 0.8
-        waves["v(wwl0)"][(time > drive.edge(0) + 5e-9) & (time < drive.edge(0) + 5.1e-9)] = 0.8
+        first = drive.edge(WRITES[0])
+        waves["v(tail0)"][(time > first + 0.6e-9) & (time < first + 0.7e-9)] = 0.8
+        waves["v(wwl0)"][(time > first + 5e-9) & (time < first + 5.1e-9)] = 0.8
         self.assertAlmostEqual(access.write_order(waves, SUPPLY, edges(waves), CYCLES), 0.3e-9, delta=2e-12)
 
     def test_worst_in_both_orders(self):
-        for cycle in (0, 15):
+        for cycle in (WRITES[0], WRITES[15]):
             waves = synthetic.pattern_run(late_tails=[(cycle, 0.25e-9)])
             self.assertAlmostEqual(access.write_order(waves, SUPPLY, edges(waves), CYCLES), 0.05e-9, delta=2e-12)
 

@@ -1,0 +1,507 @@
+#!/usr/bin/env python3
+"""Model bench: the timed model's parameters from block benches, its read time in Icarus, and the whole core's."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import kt_access as access
+import kt_drive as drive
+import kt_wave as wave
+import write_time_post
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model" / "koktail_model.sv"
+TESTBENCH = ROOT / "benches" / "model_tb.sv"
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+SUPPLIES = {"LOW": 1.08, "NOMINAL": 1.20, "HIGH": 1.32}
+ZEROS, ONES = 5, 10
+COLUMN = 0
+WRITTEN_ROW = 0
+WRITTEN_BITS = (0, 15)
+RETAIN_START, RETAIN_STEP, RETAIN_FLOOR = 0.85, 0.01, 0.05
+
+# ngspice says so in its log, though it may still exit with 0
+FAILED = re.compile(r"(?im)^\s*error\b|timestep too small|simulation\(s\) aborted|^\s*fatal|cannot open|could not find")
+TB_FAILED = re.compile(r"(?im)^\s*(warning|error|fatal)\b")
+
+
+class BenchError(Exception):
+    """A simulation that failed or printed an error."""
+
+
+# cycles
+
+def reference_cycles():
+    """Both words written over their inverse, then read alternately; only the last three reads are timed."""
+    return [("write", ZEROS, 0), ("write", ONES, 0xFFFF),
+            ("read", ZEROS, 0), ("read", ONES, 0xFFFF), ("read", ZEROS, 0), ("read", ONES, 0xFFFF),
+            ("idle", ONES, 0xFFFF)]
+
+
+def read_cycles():
+    return [("read", ZEROS, 0), ("read", ONES, 0xFFFF), ("read", ZEROS, 0), ("idle", ZEROS, 0)]
+
+
+def write_cycles():
+    """A single 1 over zeros at each end of the row; the second write also clears the first 1."""
+    return [*(("write", WRITTEN_ROW, 1 << bit) for bit in WRITTEN_BITS), ("idle", WRITTEN_ROW, 0)]
+
+
+def plan_words(cycles):
+    """One word a cycle for the Icarus testbench: CE, WE, A[3:0] and DIN[15:0] from the top bit down."""
+    levels = drive.levels(cycles)
+    words = []
+    for index in range(len(cycles)):
+        word = levels["ce"][index] << 21 | levels["we"][index] << 20
+        word |= sum(levels[f"a{bit}"][index] << (16 + bit) for bit in range(4))
+        word |= sum(levels[f"din{bit}"][index] << bit for bit in range(drive.BITS))
+        words.append(word)
+    return words
+
+
+# netlists
+
+def array_is_flat(netlist):
+    """True where the netlist's kt_array is the extracted, flat one (x1/n written x1_n)."""
+    match = re.search(r"(?ims)^\.subckt\s+kt_array\b(.*?)^\.ends", netlist)
+    if match is None:
+        raise BenchError("the netlist holds no kt_array")
+    return re.search(r"\bxr0_xc0_q\b", match.group(1), re.IGNORECASE) is not None
+
+
+def cell_node(instance, row, bit, node, flat):
+    return f"{instance}.xr{row}_xc{bit}_{node}" if flat else f"{instance}.xr{row}.xc{bit}.{node}"
+
+
+def array_states(words, flat, instance="xarray"):
+    """.ic lines that set Q of every cell of the array: {word: value}, other words 0."""
+    return [f".ic v({cell_node(instance, row, bit, 'q', flat)})={'{vdd}' if words.get(row, 0) >> bit & 1 else 0}"
+            for row in range(drive.WORDS) for bit in range(drive.BITS)]
+
+
+def prologue(environment, supply, include):
+    """The corner's header and cells, the kit's standard cells, the supply point and our hand-written level."""
+    return [
+        f".include {environment['SIGNOFF_NETLIST']}",
+        f".include {STANDARD_CELLS}",
+        f".param vdd={supply:.3f}",
+        f".include {ROOT / include}",
+        "",
+    ]
+
+
+def read_deck(environment, supply, flat, raw="read.raw"):
+    """Phase generator and row decoder on the array, with one column read through its own periphery."""
+    cycles = read_cycles()
+    idle = [bit for bit in range(drive.BITS) if bit != COLUMN]
+    body = [
+        *prologue(environment, supply, "cells/kt_rowdec.spice"),
+        *drive.supplied(drive.controller(cycles)),
+        "* phase generator and row decoder",
+        "xphase clk ce we wlrep accr accw assist pchb lat wen vdd 0 kt_phase",
+        "xrowdec a0 a1 a2 a3 accr accw assist",
+        *(drive.array_lines()[index] for index in (3, 2, 4)),
+        "+ wlrep vdd 0 kt_rowdec",
+        "",
+        "* array",
+        "xarray", *drive.array_lines(), "+ vdd vdda 0 kt_array",
+        "",
+        "* column under test, with its consumer",
+        f"xprecharge{COLUMN} rl{COLUMN} pchb so{COLUMN} vdd kt_precharge",
+        f"xsense{COLUMN} rl{COLUMN} lat so{COLUMN} dout{COLUMN} vdd 0 kt_sense",
+        f"xwdrv{COLUMN} din{COLUMN} wen wbl{COLUMN} vdd 0 kt_wdrv",
+        f"xload{COLUMN} dout_load{COLUMN} dout{COLUMN} vdd 0 sg13g2_buf_1",
+        f"xwload{COLUMN} dout_load{COLUMN} 0 cparasitic c=2f",
+        "",
+        "* idle columns",
+        "* Each keeper is held on, as a sense output does while its read line is high.",
+        *(f"xprecharge{bit} rl{bit} pchb 0 vdd kt_precharge" for bit in idle),
+        *(f"xwdrv{bit} din{bit} wen wbl{bit} vdd 0 kt_wdrv" for bit in idle),
+        "",
+        "* control wires, and the latch inputs of the fifteen sense stages left out",
+        "xwpchb pchb 0 cparasitic c=10f",
+        "xwlat lat 0 cparasitic c=10f",
+        "xwwen wen 0 cparasitic c=10f",
+        "xflat lat 0 cparasitic c=18f",
+        "",
+        "* the word of ones and the word of zeros; every other cell holds 0",
+        *array_states({ONES: 0xFFFF}, flat),
+    ]
+    saved = ["clk", f"dout{COLUMN}", f"rwl{ZEROS}", f"rwl{ONES}"]
+    return drive.deck(f"koktail model: read path at {supply:.2f} V", "model_bench.py", body, drive.stop_time(cycles),
+                      saved, raw, include=environment["SIGNOFF_HEADER"])
+
+
+def write_deck(environment, supply, raw="write.raw"):
+    cycles = write_cycles()
+    body = [
+        *prologue(environment, supply, "netlist/koktail_slices.spice"),
+        *drive.running(cycles, "koktail_write1", "one-row slice of the core, without its sense stages", outputs=False),
+        "",
+        "* the row starts at 0",
+        *drive.cell_states({WRITTEN_ROW: 0}, "xcore"),
+    ]
+    saved = ["clk", f"xcore.wwl{WRITTEN_ROW}", f"xcore.tail{WRITTEN_ROW}", f"xcore.xr{WRITTEN_ROW}.vt"]
+    saved += [f"xcore.xr{WRITTEN_ROW}.xc{bit}.q" for bit in range(drive.BITS)]
+    return drive.deck(f"koktail model: write path at {supply:.2f} V", "model_bench.py", body, drive.stop_time(cycles),
+                      saved, raw, include=environment["SIGNOFF_HEADER"])
+
+
+def reference_deck(environment, flat):
+    cycles = reference_cycles()
+    body = [
+        *prologue(environment, float(environment["SIGNOFF_VDD"]), "netlist/koktail_core.spice"),
+        *drive.running(cycles),
+        "",
+        "* each written word starts as its inverse; every other cell holds 0",
+        *array_states({ZEROS: 0xFFFF}, flat),
+    ]
+    saved = ["clk", *drive.INPUTS, *(f"dout{bit}" for bit in range(drive.BITS))]
+    saved += [f"{net}{index}" for net in ("wwl", "rwl") for index in range(drive.WORDS)]
+    return drive.deck("koktail model: whole-core reference read", "model_bench.py", body, drive.stop_time(cycles),
+                      saved, "reference.raw", include=environment["SIGNOFF_HEADER"])
+
+
+def retention_levels():
+    count = int(round((RETAIN_START - RETAIN_FLOOR) / RETAIN_STEP)) + 1
+    return [round(RETAIN_START - index * RETAIN_STEP, 3) for index in range(count)]
+
+
+def retention_deck(environment):
+    """The N-curve deck of benches/hold_margin.sp, swept over VDDA from RETAIN_START down."""
+    text = (ROOT / "benches" / "hold_margin.sp").read_text()
+    circuit = text.split("\n.meas", 1)[0].splitlines()[1:]
+    if not any(line.startswith(".dc vq") for line in circuit):
+        raise BenchError("benches/hold_margin.sp has no N-curve sweep of vq")
+    loop = []
+    for level in retention_levels():
+        loop += [f"alterparam vret={level:.3f}", "reset", "run", f"wrdata ncurve_{level * 1e3:.0f}.txt i(vq)"]
+    return [
+        "koktail model: N-curves of one cell, VDDA swept down",
+        "* Generated by benches/model_bench.py from benches/hold_margin.sp.",
+        f".include {environment['SIGNOFF_HEADER']}",
+        f".include {environment['SIGNOFF_NETLIST']}",
+        f".param vret={RETAIN_START:.3f}",
+        *circuit,
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        *loop,
+        "rusage time",
+        ".endc",
+        ".end",
+    ]
+
+
+# measurements
+
+def open_time(waves, supply, rises, cycles, net="rwl"):
+    """The longest time from CLK rising at 50% to the opened wordline at 50%."""
+    time, longest = waves["time"], None
+    for index, (kind, word, _) in enumerate(cycles):
+        if kind == "idle":
+            continue
+        opened = wave.first_crossing(time, wave.vector(waves, f"{net}{word}"), supply / 2, 1, rises[index], rises[index + 1])
+        if opened is None:
+            raise wave.WaveError(f"{kind} of word {word} in cycle {index}: {net.upper()} did not open")
+        taken = opened - rises[index]
+        longest = taken if longest is None else max(longest, taken)
+    if longest is None:
+        raise wave.WaveError("no access in the run")
+    return longest
+
+
+def close_time(waves, supply, rises, cycles, net="wwl"):
+    """The longest time from CLK falling at 50% to the wordline of a write below 10%."""
+    time, longest = waves["time"], None
+    falls = wave.crossings(time, wave.vector(waves, "clk"), supply / 2, -1)
+    for index, (kind, word, _) in enumerate(cycles):
+        if kind != "write":
+            continue
+        inside = falls[(falls > rises[index]) & (falls < rises[index + 1])]
+        if not inside.size:
+            raise wave.WaveError(f"write in cycle {index}: CLK did not fall")
+        fall = float(inside[0])
+        closed = wave.first_crossing(time, wave.vector(waves, f"{net}{word}"), 0.1 * supply, -1, fall, rises[index + 1])
+        if closed is None:
+            raise wave.WaveError(f"write of word {word} in cycle {index}: {net.upper()} did not fall below 10%")
+        longest = closed - fall if longest is None else max(longest, closed - fall)
+    if longest is None:
+        raise wave.WaveError("no write in the run")
+    return longest
+
+
+def read_path(waves, supply, cycles):
+    """(CLK to RWL, RWL to DOUT) of the read-path bench, in s; a wrong read fails."""
+    rises = access.clock_edges(waves, supply, cycles)
+    errors = access.read_errors(waves, supply, rises, cycles, bits=[COLUMN])
+    if errors:
+        raise wave.WaveError(f"the read-path bench read {errors} bits wrong")
+    return open_time(waves, supply, rises, cycles), access.read_access(waves, supply, rises, cycles, bits=[COLUMN])
+
+
+def write_path(waves, supply, cycles):
+    """(WWL to Q, CLK falling to WWL off) of the write-path bench, in s; a failed write fails."""
+    rises = access.clock_edges(waves, supply, cycles)
+    slowest, errors, _ = write_time_post.write_times(waves, supply, rises, cycles, WRITTEN_ROW)
+    if errors:
+        raise wave.WaveError(f"the write-path bench left {errors} cells unwritten")
+    return slowest, close_time(waves, supply, rises, cycles, net="xcore.wwl")
+
+
+def zero_crossings(current):
+    """Sign changes of an N-curve; points at exactly zero take the sign before them."""
+    signs = np.sign(np.asarray(current, dtype=float))
+    if signs.size < 2 or not np.all(np.isfinite(current)):
+        raise wave.WaveError("an N-curve needs two or more finite points")
+    for index in range(1, signs.size):
+        if signs[index] == 0:
+            signs[index] = signs[index - 1]
+    signs = signs[signs != 0]
+    return int(np.count_nonzero(signs[1:] != signs[:-1]))
+
+
+def read_curve(path):
+    """The current column of an ngspice wrdata file with vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise wave.WaveError(f"{path}: no such N-curve")
+    rows = path.read_text(errors="replace").split("\n")
+    if not rows or "i(vq)" not in rows[0].lower():
+        raise wave.WaveError(f"{path}: no i(vq) column")
+    try:
+        table = np.array([[float(field) for field in row.split()] for row in rows[1:] if row.strip()])
+    except ValueError:
+        raise wave.WaveError(f"{path}: a row is not numbers") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != 2:
+        raise wave.WaveError(f"{path}: not two columns of points")
+    return table[:, 1]
+
+
+def retention_voltage(curves):
+    """The lowest level, going down from the first, above which every N-curve crosses zero three times.
+    curves is [(VDDA, current)] in the order swept."""
+    levels = [level for level, _ in curves]
+    if not levels or levels != sorted(levels, reverse=True):
+        raise wave.WaveError("the N-curves are not swept downward")
+    lowest = None
+    for level, current in curves:
+        if zero_crossings(current) != 3:
+            break
+        lowest = level
+    else:
+        raise wave.WaveError(f"the cell is still bistable at {levels[-1]:.3f} V, the end of the sweep")
+    if lowest is None:
+        raise wave.WaveError(f"the cell is not bistable at {levels[0]:.3f} V")
+    return lowest
+
+
+def parse_testbench(text):
+    """(rising CLK edges, RWL rises, DOUT changes as (time, bits from bit 15 down), end) of the Icarus log, in ns."""
+    edges, opened, changes, end = [], [], [], None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in ("edge", "rwl", "dout", "end"):
+            continue
+        try:
+            when = float(fields[1])
+        except (IndexError, ValueError):
+            raise wave.WaveError(f"garbled line in the testbench log: {line!r}") from None
+        if fields[0] == "edge":
+            edges.append(when)
+        elif fields[0] == "rwl":
+            opened.append(when)
+        elif fields[0] == "end":
+            end = when
+        elif len(fields) != 3 or not re.fullmatch(r"[01xz]{16}", fields[2].lower()):
+            raise wave.WaveError(f"garbled DOUT in the testbench log: {line!r}")
+        else:
+            changes.append((when, fields[2].lower()))
+    if end is None:
+        raise wave.WaveError("the testbench log has no end")
+    return edges, opened, changes, end
+
+
+def model_read(text, cycles):
+    """(longest time from RWL rising to a DOUT bit taking its read value in ns, bits read wrong) of the model.
+    Only reads that follow a read of other data are timed, and only the bits that change."""
+    edges, opened, changes, end = parse_testbench(text)
+    if len(edges) != len(cycles):
+        raise wave.WaveError(f"{len(edges)} rising CLK edges in the testbench log, {len(cycles)} expected")
+    bounds = [*edges[1:], end]
+    longest, errors, previous = None, 0, None
+    for index, (kind, word, expected) in enumerate(cycles):
+        if kind != "read":
+            continue
+        start, stop = edges[index], bounds[index]
+        rises = [when for when in opened if start <= when < stop]
+        if not rises:
+            raise wave.WaveError(f"read of word {word} in cycle {index}: the model's RWL did not rise")
+        inside = [(when, bits) for when, bits in changes if rises[0] <= when < stop]
+        for bit in range(drive.BITS):
+            wanted = "1" if expected >> bit & 1 else "0"
+            if previous is not None and (expected ^ previous) >> bit & 1:
+                taken = next((when for when, bits in inside if bits[15 - bit] == wanted), None)
+                if taken is None:
+                    raise wave.WaveError(f"read of word {word} in cycle {index}: DOUT{bit} never took its value")
+                longest = taken - rises[0] if longest is None else max(longest, taken - rises[0])
+            final = [bits for when, bits in changes if when < stop]
+            errors += not final or final[-1][15 - bit] != wanted
+        previous = expected
+    if longest is None:
+        raise wave.WaveError("no timed read in the testbench log")
+    return longest, errors
+
+
+def error_percent(model, reference):
+    if not reference > 0:
+        raise wave.WaveError(f"reference read time {reference} is not positive")
+    return abs(model - reference) / reference * 100
+
+
+def parameter_text(corner, values, origin):
+    """The model's parameter override list, one .NAME(value) a line, after comment lines saying where it came from."""
+    names = ["VDD", "T_OPEN", "T_READ", "T_WRITE", "T_CLOSE"]
+    missing = [f"{name}_{point}" for name in names for point in SUPPLIES if f"{name}_{point}" not in values]
+    missing += [] if "V_RETAIN" in values else ["V_RETAIN"]
+    if missing:
+        raise BenchError(f"parameters missing: {', '.join(missing)}")
+    entries = [f'.CORNER("{corner}")']
+    entries += [f".{name}_{point}({values[f'{name}_{point}']:.4f})" for name in names for point in SUPPLIES]
+    entries.append(f".V_RETAIN({values['V_RETAIN']:.3f})")
+    comments = ["// Generated by benches/model_bench.py, the command of bench model in signoff/koktail.toml.",
+                *(f"// {line}" for line in origin)]
+    return "\n".join([*comments, ",\n".join(entries), ""])
+
+
+# runs
+
+def simulate(folder, name, lines):
+    """Runs one deck in the run folder and returns its log text; any failure raises. The deck writes {name}.raw
+    if it writes a raw file, and an old one is removed first."""
+    (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+    log = folder / f"{name}.log"
+    for old in (log, folder / f"{name}.raw"):
+        old.unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder,
+                          stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    found = FAILED.search(text + done.stderr)
+    if done.returncode != 0 or found or not text:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise BenchError(f"{name}: ngspice failed ({reason}); see {log}")
+    return text
+
+
+def run_testbench(folder, parameters_file, cycles, supply):
+    (folder / "model_plan.hex").write_text("".join(f"{word:06x}\n" for word in plan_words(cycles)))
+    compiled = folder / "model_tb.vvp"
+    steps = [
+        ["iverilog", "-g2012", "-o", str(compiled), "-I", str(parameters_file.parent), f'-DPARAMETERS="{parameters_file.name}"',
+         str(MODEL), str(TESTBENCH)],
+        ["vvp", "-n", str(compiled), "+plan=model_plan.hex", f"+cycles={len(cycles)}", f"+supply={supply:.4f}"],
+    ]
+    output = ""
+    for step in steps:
+        done = subprocess.run(step, cwd=folder, capture_output=True, text=True)
+        output += done.stdout + done.stderr
+        (folder / "model_tb.log").write_text(output)
+        if done.returncode != 0 or TB_FAILED.search(done.stdout + done.stderr):
+            raise BenchError(f"{Path(step[0]).name} failed; see {folder / 'model_tb.log'}")
+    return output
+
+
+def environment_of(names):
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def main():
+    environment = environment_of(["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_PROCESS",
+                                  "SIGNOFF_TEMP", "SIGNOFF_VDD"])
+    folder, corner, supply = Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_VDD"])
+    if not re.fullmatch(r"\w+", corner):
+        raise BenchError(f"corner name {corner!r} cannot name a file")
+    for needed in (MODEL, TESTBENCH, STANDARD_CELLS, Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"])):
+        if not needed.is_file():
+            raise BenchError(f"{needed}: no such file")
+    flat = array_is_flat(Path(environment["SIGNOFF_NETLIST"]).read_text(errors="replace"))
+
+    # block benches at the three supplies
+    values = {}
+    for point, level in SUPPLIES.items():
+        read, write = f"read_{point.lower()}", f"write_{point.lower()}"
+        simulate(folder, read, read_deck(environment, level, flat, f"{read}.raw"))
+        opening, reading = read_path(wave.read_raw(folder / f"{read}.raw"), level, read_cycles())
+        simulate(folder, write, write_deck(environment, level, f"{write}.raw"))
+        writing, closing = write_path(wave.read_raw(folder / f"{write}.raw"), level, write_cycles())
+        values.update({f"VDD_{point}": level, f"T_OPEN_{point}": opening * 1e9, f"T_READ_{point}": reading * 1e9,
+                       f"T_WRITE_{point}": writing * 1e9, f"T_CLOSE_{point}": closing * 1e9})
+        print(f"block benches at {level:.2f} V done", file=sys.stderr)
+
+    # retention level
+    for level in retention_levels():
+        (folder / f"ncurve_{level * 1e3:.0f}.txt").unlink(missing_ok=True)
+    simulate(folder, "retention", retention_deck(environment))
+    values["V_RETAIN"] = retention_voltage([(level, read_curve(folder / f"ncurve_{level * 1e3:.0f}.txt"))
+                                            for level in retention_levels()])
+
+    # parameter file
+    try:
+        run_folder = folder.resolve().relative_to(ROOT)
+    except ValueError:
+        run_folder = folder.resolve()
+    origin = [
+        f"Corner {corner} ({environment['SIGNOFF_PROCESS']}, {environment['SIGNOFF_TEMP']} C), block benches at "
+        f"{', '.join(f'{level:.2f}' for level in SUPPLIES.values())} V, run in {run_folder}.",
+        f"Read path on the {'extracted' if flat else 'schematic'} kt_array, write path on the schematic one-row slice, "
+        "retention from the N-curve of the schematic cell.",
+    ]
+    text = parameter_text(corner, values, origin)
+    published = ROOT / "build" / "model" / f"koktail_{corner}.svh"
+    published.parent.mkdir(parents=True, exist_ok=True)
+    published.write_text(text)
+    local = folder / published.name
+    local.write_text(text)
+
+    # model in Icarus, and the whole core as reference
+    cycles = reference_cycles()
+    model_time, model_errors = model_read(run_testbench(folder, local, cycles, supply), cycles)
+    if model_errors:
+        raise BenchError(f"the model read {model_errors} bits wrong")
+    simulate(folder, "reference", reference_deck(environment, flat))
+    waves = wave.read_raw(folder / "reference.raw")
+    rises = access.clock_edges(waves, supply, cycles)
+    reference_time = access.read_access(waves, supply, rises, cycles) * 1e9
+    reference_errors = access.read_errors(waves, supply, rises, cycles)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    point = min(SUPPLIES, key=lambda name: abs(SUPPLIES[name] - supply))
+    wave.say("model", "t_read_ns", model_time)
+    wave.say("model", "t_read_ref_ns", reference_time)
+    wave.say("model", "t_read_error_pct", error_percent(model_time, reference_time))
+    wave.say("model", "ref_errors", reference_errors)
+    wave.say("model", "t_open_ns", values[f"T_OPEN_{point}"])
+    wave.say("model", "t_read_block_ns", values[f"T_READ_{point}"])
+    wave.say("model", "t_write_ns", values[f"T_WRITE_{point}"])
+    wave.say("model", "t_close_ns", values[f"T_CLOSE_{point}"])
+    wave.say("model", "v_retain_v", values["V_RETAIN"])
+    wave.say("model", "cpu_s", used.ru_utime + used.ru_stime)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, wave.WaveError, KeyError, ValueError, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        sys.exit(1)

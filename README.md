@@ -94,11 +94,13 @@ array).
 
 ## Tools
 
-The project needs the chip tools of its machine: xschem, ngspice, Magic, Python 3 with NumPy, the
-klayout Python module in `$PYTHON_EXE` (/opt/eda/bin/python), GNU make, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one verdict line, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list,
-signoff/pending.
+The project needs the chip tools of its machine: xschem, ngspice (with its vlnggen script), Magic,
+Icarus Verilog, Verilator, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3
+with NumPy, the klayout Python module in `$PYTHON_EXE` (/opt/eda/bin/python), GNU make, the IHP SG13G2
+kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run` ends with one verdict line,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open
+list, signoff/pending. `make plots` also needs matplotlib, which it installs from PyPI where it is
+missing; CI does not draw the plots.
 
 ## Set-up and use
 
@@ -111,10 +113,10 @@ make pattern
 make test
 ```
 
-`make pattern` netlists the leaf cells, draws the array with Magic and extracts it, then simulates
-65 cycles of the whole core. The simulation alone took 28 minutes of CPU at tt (1680 s of analysis,
-pattern.cpu_s), so expect about half an hour before the verdict appears. With the 0.1 ns step limit that
-the runs now use, the CI run took 36 minutes of CPU for each pattern corner on a fully loaded machine.
+`make pattern` netlists the leaf cells, draws the array with Magic and extracts it, compiles the
+controller for ngspice (`make cosim`), then simulates 66 cycles of the whole core with the controller
+driving it. The simulation took 3099 s of CPU at tt (pattern.cpu_s, run of `signoff sim` on this
+machine), so expect close to an hour before the verdict appears.
 
 `make signoff` runs every row of signoff/koktail.toml, and `.ci/run` does what CI does (netlists,
 the drawn array, our own layout rules, tests, `signoff run` on every configuration in signoff/, and
@@ -123,7 +125,20 @@ wide-metal spacing rules on it, and `make layout-png` redraws doc/kt_array_layou
 for CI are make targets that record their output in runs/: `make write-time-sf` (the write-time walk
 with 40 mismatch runs at sf_cold), `make write-margin` (the cell's write-margin study) and
 `make crossings` (every block bench at the crossings of the ranges, and the whole pattern at three of
-them).
+them), `make hold-temperature` (hold current of both rails from -40 to 85 C) and `make retention-sweep`
+(retention errors against VDDA at ff_hot and fs_hot). `make model-params` runs the model bench at the
+five corners and copies the parameters it derives into model/params/, and `make plots` redraws the
+datasheet's plots from those records and from the pattern run at ss_cold that CI leaves in build/.
+
+The model is used in Icarus as
+
+```
+koktail_model #(
+`include "koktail_tt.svh"
+) sram (.CLK(clk), .CE(ce), .WE(we), .A(a), .DIN(din), .DOUT(dout), .VDD(vdd), .VDDA(vdda));
+```
+
+with `-I model/params` and `-g2012`, and VDD and VDDA as real variables in volts.
 
 ## Layout of the repository
 
@@ -132,14 +147,18 @@ them).
 | cells/ | leaf cells as xschem schematics, and the SPICE above them (row, array, row decoder) |
 | layout/ | the Magic script that draws kt_array, our own rule script, and the script of the layout picture |
 | netlist/ | the core (periphery and array), and slices of it for the mismatch and retention benches |
-| benches/ | ngspice decks, the scripts that write the regular ones, the post scripts that measure, and the crossings configuration |
+| model/ | the timed SystemVerilog model of the core, and its parameters at the five corners (model/params/) |
+| rtl/ | the controller kt_ctrl and its March C- self-test kt_bist |
+| flow/ | the OpenROAD flow set-up and script for the controller |
+| benches/ | ngspice decks, the scripts that write the regular ones, the post scripts that measure, the model bench, the logic bench (benches/logic/), the controller's wrapper for d_cosim (benches/cosim/) and the crossings configuration |
 | signoff/ | the sign-off configurations, the locked limits and the open list |
 | runs/ | recorded output of the make targets too long for CI |
-| tests/ | tests of the measurements, netlists and rule script; tests/cases holds their inputs, tests/faults the planted faults |
-| doc/ | design notes, the design review and the layout picture |
+| tests/ | tests of the measurements, netlists, rule script, flow script and logic bench; tests/cases holds their inputs, tests/faults the planted faults |
+| doc/ | the datasheet with its plots and their script, design notes, the design review and the layout picture |
 
 Regular netlists and decks (cells/kt_row.spice, cells/kt_row_wired.spice, cells/kt_array.spice,
 netlist/*.spice and the decks of pattern, read_access, write_time, retention, hold_current, read_mc
 and array_row) are written by the scripts beside them and say so in their first lines. The leaf
 schematics, kt_rowdec.spice, layout/kt_array.tcl and the block benches (cell_margin, row_periph,
-column_periph, hold_margin) have no generator and are edited directly.
+column_periph, hold_margin) have no generator and are edited directly. The files in model/params/ are
+written by the model bench (`make model-params`) and name the run that made them.

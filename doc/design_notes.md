@@ -217,6 +217,45 @@ koktail_core still joins the two for a user of the netlist.
 "Variables:" also matched "No. Variables:". The known-answer test of the waveform reader caught it,
 and the header is now split at the line that starts with "Variables:".
 
+## Model and its bench
+
+**The bench inputs arrived 0.15 ns before T_ARR.** The whole-core benches launched their PWL sources
+1.05 ns after CLK, and the comment beside it said that the kit's buffer brought the arrival to T_ARR.
+Measured at the core's pins in the tt pattern run, the arrival was 1.04 to 1.05 ns after the core's
+CLK, because the clock passes a buffer of its own. The sources now switch 1.21 ns after CLK, so inputs
+reach the core 1.20 to 1.21 ns after its CLK at tt. The pattern bench, which now takes its inputs from
+the controller, prints the latest arrival (pattern.t_input_arrival_ns, 1.209 ns at tt).
+
+**Icarus read a concatenation as unknown.** `$isunknown({WE, A})` returned 1 in Icarus 13 with every
+bit known, so the model spoiled one access a run. The model tests each input on its own.
+
+**A retention level of 0.2 V kept the data.** The logic bench took 0.2 V as a level below retention,
+but the model bench found the cell bistable down to 0.16 V at tt (0.14 to 0.25 V over the corners), so
+the case passed where it had to fail. The bench now lowers VDDA to half the model's V_RETAIN.
+
+**The first circuit fault moved the model and no row.** A keeper drawn at minimum length (0.15/0.13 um
+in place of 0.15/1 um) slowed the read of a 1 at ss_cold from 0.80 to 1.49 ns (read_access, extracted
+array), far inside 6 ns. Drawn as a copy of the precharge device (0.3/0.13 um) it held RL up, so a 1
+was never read and read_access printed 16.9 ns, but then the model bench's read path read a wrong bit
+and the bench stopped without parameters. The planted fault is now a delay line whose last four stages
+are drawn at 0.6 um, like its first two. The model bench at ff_hot then gives T_OPEN = 1.42 ns in place
+of 2.41 ns, and input_settle_margin reads -0.007 to 0.207 ns at the five corners (bench row_periph,
+schematic, on a patched copy).
+
+## Controller in the whole-core run
+
+**vlnggen cannot carry a 42-bit input vector.** Its shim sets and reads port bits with a 32-bit shift,
+so the wrapper of kt_ctrl (benches/cosim/kt_ctrl_cosim.v) has two input vectors (DOUT, and the clock
+and commands) and one output vector. vlnggen also lists ports smallest first and exits 0 when Verilator
+or the compiler fails, so `make cosim` empties build/cosim first, and requires the library and the
+port list of benches/cosim/ports.txt.
+
+**The controller made the pattern run 1.4 times slower.** The tt pattern run took 3099 s of analysis
+against about 36 minutes with PWL sources. In a 9-cycle copy, one adc_bridge on the clock, with nothing
+behind it, added as many time points as the whole controller (1215 against 738 over the first 45 ns),
+and the DOUT bridges added none. We kept the controller on the core's own CLK, so the run carries the
+clock the core sees.
+
 ## Write-margin study
 
 A 1 is written through NW alone as a source follower, so Q can rise no higher than a threshold below
