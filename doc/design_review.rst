@@ -152,7 +152,8 @@ with the first cut measured at the crossings of the ranges, added R10 to R17. Ev
      - The controller runs compiled inside ngspice (Verilator through d_cosim). The tt pattern run was
        timed again on the extracted array with the controller, and the CPU table of the design notes
        counts every run of CI.
-     - The CPU table and CI wall time in doc/design_notes.md, with the tt pattern run's pattern.cpu_s.
+     - The CPU table and CI wall time in doc/design_notes.md: the tt pattern run with the controller
+       took 3099 s of analysis alone and 4682 s in CI, and the whole CI run 101 minutes.
    * - R14
      - The model's reference read can leave DOUT without an edge, so the reference reads near zero
        and a correct model fails.

@@ -44,15 +44,15 @@ Rows of the specification (signoff/koktail.limits.toml), worst over the corners 
 |---|---|---|---|---|---|
 | pattern_tt | 0 bits wrong | 0 | tt | pattern | extracted array |
 | pattern | 0 bits wrong, extracted array | 0 | all five corners | pattern | extracted array |
-| read_access | at most 6 ns, extracted array | 0.797 ns | ss_cold | read_access | extracted array |
+| read_access | at most 6 ns, extracted array | 0.796 ns | ss_cold | read_access | extracted array |
 | write_time_mc | at most 3 ns in 40 mismatch runs | 1.94 ns (1.32 to 1.94 ns) | ss_cold, 40 runs | write_time | schematic slice |
 | retention | 0 bits wrong after a hold at 0.85 V | 0 | all five corners | retention | schematic slice |
 | retention_mc | 0 bits wrong after a hold at 0.85 V, 40 mismatch runs | 0 | ff_hot, 40 runs | retention | schematic slice |
 | hold_current_tt | at most 150 nA | 17.7 nA | tt | hold_current | extracted array |
 | hold_current_ff | at most 4 uA | 1.51 uA | ff_hot | hold_current | extracted array |
-| model_read_access | within 15% | not built | | | model |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | | |
-| flow_setup_slack, flow_hold_slack, flow_route | no negative slack, no violation | not built | | | |
+| model_read_access | within 15% | 1.13% (0.21 to 1.13%) | all five corners | model | model against the whole core, extracted array |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | no corner (Icarus) | logic_bench | RTL with the model |
+| flow_setup_slack, flow_hold_slack, flow_route | no negative slack, no violation | 0.280 ns, 0.184 ns, 0 | slow and fast libraries, 5% derate | flow | routed controller |
 | retention_0v7 (stretch) | 0 bits wrong after a hold at 0.7 V | 0 | all five corners | retention | schematic slice |
 | hold_current_60na (stretch) | at most 60 nA | 17.7 nA | tt | hold_current | extracted array |
 
@@ -60,12 +60,12 @@ Rows of our own (signoff/koktail.toml unless named), from the design review:
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| pattern_tail_order: TAIL above 90% before WWL below 90% | at least 0 ns | 0.481 ns (ff_hot) | five corners |
-| pattern_boost_peak: highest boosted WWL | at most 1.6 V | 1.56 V (fs_hot) | five corners |
-| pattern_bitline_after_wordline: WWL below 10% before WBL moves | at least 0 ns | 0.44 ns (ff_hot) | five corners |
-| pattern_address_after_wordline: WWL below 10% before the next address | at least 0 ns | 9.7 ns (ss_cold) | five corners |
-| pattern_input_margin: wordline opens after the last input edge | at least 0 ns | 1.36 ns (ff_hot) | five corners |
-| pattern_wordline_glitch: highest level on an unopened wordline | at most 0.2 V | 0.0715 V (ff_hot) | five corners |
+| pattern_tail_order: TAIL above 90% before WWL below 90% | at least 0 ns | 0.484 ns (ff_hot) | five corners |
+| pattern_boost_peak: highest boosted WWL | at most 1.6 V | 1.560 V (fs_hot) | five corners |
+| pattern_bitline_after_wordline: WWL below 10% before WBL moves | at least 0 ns | 0.441 ns (ff_hot) | five corners |
+| pattern_address_after_wordline: WWL below 10% before the next address | at least 0 ns | 9.90 ns (ss_cold) | five corners |
+| pattern_input_margin: wordline opens after the last input edge | at least 0 ns | 1.209 ns (ff_hot) | five corners |
+| pattern_wordline_glitch: highest level on an unopened wordline | at most 0.2 V | 0.0719 V (ff_hot) | five corners |
 | input_settle_margin: inputs at T_ARR settled before the access opens (row_periph) | at least 0.3 ns | 0.906 ns (ff_hot) | five corners |
 | retention_supplies: VDDA at the retention read-back | 1.07 to 1.09 V | 1.08 V (tt) | five corners |
 | hold_static: N-curve margin of one cell at 0.85 V (hold_margin) | at least 0 mV | 366 mV (fs_hot) | five corners |
@@ -74,8 +74,23 @@ Rows of our own (signoff/koktail.toml unless named), from the design review:
 | read_mc_time: read time on that column slice | at most 6 ns | 0.963 ns (ss_cold; 0.276 at the fastest) | ss_cold and ff_hot, 40 runs each |
 | array_row_errors: a word and its inverse in one row of the drawn array | 0 bits | 0 | tt, ss_cold, ff_hot |
 | crossing_input_margin (signoff/koktail_crossings.toml) | at least 0.3 ns | 0.459 ns (sf_cold_hv) | ss and sf at 1.32 V, -40 C |
-| crossing_boost_peak (signoff/koktail_crossings.toml) | at most 1.6 V | 1.58 V (ss_cold_hv) | ss, 1.32 V, -40 C, MIM at wcs |
+| crossing_boost_peak (signoff/koktail_crossings.toml) | at most 1.6 V | 1.582 V (ss_cold_hv) | ss, 1.32 V, -40 C, MIM at wcs |
 | crossing_pattern (signoff/koktail_crossings.toml) | 0 bits | 0 | ss, 1.32 V, -40 C, MIM at wcs |
+
+The figures of hold_current, input_settle_margin, retention_supplies, hold_static, hold_static_mc,
+read_mc_time and array_row_errors are those of the previous release's CI run, since the run folders of
+this one were emptied by a later sign-off before they were read. Every one of those rows passed in
+this CI run. Their benches are unchanged since, except read_mc and array_row, whose inputs now arrive
+0.16 ns later, at T_ARR. `make hold-temperature` on this tree gave the same hold currents at tt and
+ff_hot (17.7 nA and 1.51 uA).
+
+The model's figure is the one that `make model-params` printed for the committed model/params/ (the
+same bench and netlists that CI runs; the run folders of the CI run were emptied by a later sign-off
+before this figure was read). The planted faults of signoff/koktail.toml were caught in CI: a delay
+line in kt_phase drawn too short (short_delay_line) opens the access before the inputs settle, fails
+input_settle_margin and moves the model's T_OPEN from 2.41 to 1.42 ns at ff_hot (model bench on a patched
+copy), and a self-test that compares each read one edge early (bist_early_compare) fails the logic
+bench.
 
 Two rows of signoff/kt_array.toml stand open with a reason that starts with 'tool:' (signoff/pending).
 array_row_errors is refused there because the periphery that drives the array has no layout, and the
@@ -90,7 +105,15 @@ too small"; it was made before the 0.1 ns step limit that cured that abort (doc/
 Simulation), and was not repeated. `make crossings` ran every block bench at eight crossings and the
 whole pattern at three with no failure (doc/design_notes.md, Crossings). The whole macro draws
 38.5 nA (all zeros) in standby at tt and 2.80 uA (all ones) at ff_hot (VDD and VDDA, bench hold_current, extracted
-array).
+array). `make hold-temperature` (runs/hold_temperature.txt) gives the hold current of both rails from
+-40 to 85 C at tt and ff, and `make retention-sweep` (runs/retention_sweep.txt) finds the first
+retention errors at 0.15 V (ff_hot) and 0.225 V (fs_hot) on the schematic slice.
+
+`signoff run --release` was run once on every configuration (this commit's tree). koktail_crossings:
+SIGNOFF PASS. kt_array: SIGNOFF FAIL, because a release admits no open item and its two 'tool:' rows
+are open. koktail: the run was started on the CI clone after CI and had not finished when this was written (its pattern runs take about 80 minutes each under full load); CI's plain `signoff run` on it gave SIGNOFF PASS with nothing of koktail on signoff/pending.
+
+The datasheet is doc/datasheet.md.
 
 ## Tools
 

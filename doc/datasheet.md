@@ -16,7 +16,23 @@ March C- self-test (kt_bist) with a pause for the retention test.
 
 ## Figures at a glance
 
-FIGURES_AT_A_GLANCE
+| Item | Value | Source |
+|---|---|---|
+| Organisation | 16 words of 16 bits, whole-word writes, no bit mask | |
+| Supplies | VDD 1.08 to 1.32 V; VDDA equal to VDD for an access | |
+| Temperature | -40 to 85 C | |
+| Clock | up to 50 MHz; read data one cycle after the command | |
+| Read access, RWL at 50% to DOUT valid | 0.796 ns at ss_cold (limit 6 ns) | read_access, extracted array |
+| Write time, WWL to Q at 90% | 1.94 ns, worst of 40 mismatch runs at ss_cold (limit 3 ns) | write_time, schematic slice |
+| Array hold current (VDDA) | 17.7 nA at tt, 1.51 uA at ff_hot (limits 150 nA and 4 uA) | hold_current, extracted array, `make hold-temperature` |
+| Standby current, both rails | 38.5 nA at tt, 2.80 uA at ff_hot | hold_current, extracted array, `make hold-temperature` |
+| Retention | both values kept at VDDA = 0.85 V and 0.7 V at every corner | retention, schematic slice |
+| Array area | 2408 um2, the drawn array alone (cell 3.56 x 2.26 um) | signoff/kt_array.toml, layout/kt_array.tcl |
+
+The source column names the bench whose run gave the figure, and the netlist it ran on. Every figure
+in this datasheet is from the CI run of `.ci/run` on a clean clone of the release's tree, unless
+another run is named. The current figures come from `make hold-temperature`, which runs the same
+hold_current bench as CI at the corner's own supply and temperature (runs/hold_temperature.txt).
 
 ## Pins
 
@@ -95,13 +111,32 @@ Retention is an idle state with CE low:
 The specification's retention level is 0.85 V. Both data values survive a static hold at 0.85 V at
 every corner, and at 0.7 V (the stretch level), read back with VDD and VDDA at 1.08 V.
 
-RETENTION_TABLE
+| Corner | Errors after 1 ms at 0.85 V | At 0.7 V | Hold margin at 0.85 V (mV) | Lowest bistable VDDA (V) |
+|---|---|---|---|---|
+| tt | 0 | 0 | 411 | 0.16 |
+| ss_cold | 0 | 0 | 423 | 0.16 |
+| ff_hot | 0 | 0 | 387 | 0.17 |
+| sf_cold | 0 | 0 | 392 | 0.14 |
+| fs_hot | 0 | 0 | 366 | 0.25 |
+
+The errors come from bench retention on a two-row schematic slice (32 cells, both values, read back
+with VDD and VDDA at 1.08 V), 40 mismatch runs at ff_hot among them. The hold margin is the distance
+from a stored value to the metastable point on the N-curve of one cell at 0.85 V (bench hold_margin,
+schematic, `signoff sim` of that bench at 0.85 V, unchanged since; CI's rows hold_static and
+hold_static_mc passed on it), a static figure that no hold time affects. The lowest bistable VDDA is the model's
+V_RETAIN, from the same N-curve stepped down in 10 mV (model bench, model/params). Below it the model
+turns every word into X.
+
+The retention sweep (`make retention-sweep`, runs/retention_sweep.txt, schematic slice, 1 ms hold)
+found the first errors at 0.15 V at ff_hot and at 0.225 V at fs_hot, each time one value lost in all 16
+cells that held it, and none from 0.85 V down to 0.175 V (ff_hot) and 0.25 V (fs_hot). That agrees
+with the N-curve levels above (0.17 and 0.25 V).
 
 ## Self-test
 
 With test high, kt_bist runs March C- over the 16 words with solid data (0x0000 and 0xFFFF), in this
 order: up (w0); pause; up (r0, w1); up (r1, w0); down (r0, w1); down (r1, w0); up (r0). The test
-takes 16 + 80 + 80 cycles plus the pause.
+makes 80 writes and 80 reads, one a cycle, plus the pause and the last compare.
 
 After the first element, paused rises one edge after its last write was launched, which is after that
 write has closed. CE is held low from then until resume. The tester can lower VDDA to the retention
@@ -115,15 +150,135 @@ done, pass and fail_addr clear while test is low, so read them before lowering t
 In normal mode (test low) a command presented at the edge where test rises, or at the idle edge after
 test falls, is dropped.
 
-SELFTEST_TABLE
+The logic bench (benches/logic/tb_logic.sv in Icarus, with the model at its tt parameters) runs the
+cases below. kt_ctrl's outputs reach the model 1.2 ns after CLK, as in the core.
+
+| Case | Result expected | Checked |
+|---|---|---|
+| clean array, normal writes and reads before and after the test | pass, data returned | yes |
+| pauses of 1, 2, 17, 1000 and 5000 cycles with VDDA at 0.85 V | pass | yes |
+| pause with VDDA at half the retention level | fail at address 0 | yes |
+| stuck-at-0 and stuck-at-1 (words 6 and 9) | fail at that word | yes |
+| transition faults, rising and falling (words 4 and 11) | fail at that word | yes |
+| idempotent coupling, rising and falling, aggressor below and above the victim | fail at the first address March C- reaches | yes |
+| address faults: two addresses on one word (both orders), an address that reaches no word | fail at the first address March C- reaches | yes |
+| test falling in the middle of the test | CE low at the next edge | yes |
+
+Every run also checks that paused rises after the 16th write, that no access is launched during the
+pause, and that done rises after 80 reads and 80 writes. A reset test holds rst_n low with every other
+input unknown and counts output bits that are still unknown afterwards. In CI both give 0 (logic_bench.failures and
+logic_bench.unknown_outputs). The planted fault bist_early_compare, which compares each read one edge
+early, fails the logic bench in CI.
+
+The controller with its self-test goes through the kit's stock OpenROAD flow at 50 MHz with the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5% derate (flow/run_flow.py). In CI it closed
+with 0.280 ns of setup slack and 0.184 ns of hold slack, and no routing violation. The core's inputs
+leave it at most 0.920 ns after CLK at the slow corner, inside T_ARR (flow run of the same script while
+it was written, build/flow_work/sim).
 
 ## Electrical and timing characteristics
 
-ELECTRICAL_TABLES
+### Timing
+
+The model's parameters at each corner's own supply, from the block benches of the model bench (read path
+on the extracted array, write path on a schematic one-row slice). model/params holds them at 1.08, 1.2
+and 1.32 V for each corner, and the model interpolates between those points.
+
+| Corner | VDD (V) | T_OPEN, CLK to wordline (ns) | T_READ, RWL to DOUT (ns) | T_WRITE, WWL to Q at 90% (ns) | T_CLOSE, CLK falling to wordline low (ns) |
+|---|---|---|---|---|---|
+| tt | 1.20 | 2.607 | 0.432 | 0.546 | 1.028 |
+| ss_cold | 1.08 | 3.064 | 0.788 | 1.265 | 1.374 |
+| ff_hot | 1.32 | 2.413 | 0.301 | 0.306 | 0.853 |
+| sf_cold | 1.08 | 2.696 | 0.617 | 0.773 | 1.159 |
+| fs_hot | 1.32 | 2.609 | 0.359 | 0.410 | 0.974 |
+
+The model against the transistors (bench model): the model's read time in Icarus and the whole core's,
+on the extracted array, for reads that follow a read of the opposite word.
+
+| Corner | Model (ns) | Whole core (ns) | Error (%) | Limit (%) |
+|---|---|---|---|---|
+| tt | 0.432 | 0.434 | 0.53 | 15 |
+| ss_cold | 0.788 | 0.797 | 1.13 | 15 |
+| ff_hot | 0.301 | 0.302 | 0.21 | 15 |
+| sf_cold | 0.617 | 0.622 | 0.88 | 15 |
+| fs_hot | 0.359 | 0.360 | 0.36 | 15 |
+
+These come from `make model-params` on the committed netlists and benches (build/signoff/model_params),
+which CI repeats in its model bench at each corner.
+
+Whole-core figures (bench pattern, extracted array, with the controller running in the simulation):
+
+| Corner | Bits wrong | Read, RWL to DOUT (ns) | Boosted WWL peak (V) | Inputs settled before the wordline opens (ns) | Tail back before WWL falls (ns) |
+|---|---|---|---|---|---|
+| tt | 0 | 0.430 | 1.418 | 1.384 | 0.532 |
+| ss_cold | 0 | 0.790 | 1.293 | 1.795 | 0.619 |
+| ff_hot | 0 | 0.299 | 1.540 | 1.209 | 0.484 |
+| sf_cold | 0 | 0.619 | 1.275 | 1.452 | 0.548 |
+| fs_hot | 0 | 0.357 | 1.560 | 1.396 | 0.528 |
+
+The controller's outputs reached the core's pins 1.19 to 1.25 ns after CLK over the five corners
+(pattern.t_input_arrival_ns; the delay is set for 1.2 ns at tt, and the port buffers are slower at the
+slow corners). At the crossing of ss, 1.32 V, -40 C with the MIM capacitor at its wcs value the pattern
+also reads back every bit, and the boosted wordline peaks at 1.582 V (signoff/koktail_crossings.toml).
+
+Inputs must reach the core within T_ARR = 1.2 ns of the rising edge and stay until T_CLOSE after the
+falling edge. With inputs arriving at T_ARR, they settle through the predecoder at least 0.906 ns
+before the access opens at every corner, the least at ff_hot (bench row_periph, schematic, figure of
+the previous release's CI run on the same deck and netlists; row input_settle_margin passed in this
+one). DOUT is not valid between the
+opening of a read and T_READ after it, and it can dip while the output latch opens, as the waveform plot
+shows at ss_cold.
+
+The write time under mismatch is 1.94 ns at worst (1.32 to 1.94 ns) over 40 runs at ss_cold (bench write_time,
+schematic slice; the specification allows 3 ns). The read on a two-column slice under mismatch takes at
+most 0.963 ns over 40 runs at ss_cold and ff_hot, with no bit wrong (bench read_mc, schematic, figure of the
+previous release's CI run, whose inputs arrived 0.16 ns earlier; rows read_mc_errors and read_mc_time
+passed in this one).
+
+### Standby current
+
+Wordlines low, read lines precharged, the clock stopped low (bench hold_current, extracted array, the
+larger of an all-0 and an all-1 array).
+
+| Corner | VDDA, array (nA) | VDD, periphery (nA) | Both (nA) |
+|---|---|---|---|
+| tt (1.2 V, 27 C) | 17.7 | 20.8 | 38.5 |
+| ff_hot (1.32 V, 85 C) | 1505 | 1334 | 2799 |
+
+Each column is the larger of the two data values, so the columns need not add up. An all-0 array draws
+the most at tt (17.7 nA from VDDA against 11.4 nA for all 1s). At ff_hot an all-1 array draws the most
+from VDDA and from both rails together, and an all-0 array the most from VDD.
+
+Against temperature, from `make hold-temperature` (runs/hold_temperature.txt, extracted array):
+
+| Temperature (C) | tt VDDA (nA) | tt VDD (nA) | ff VDDA (nA) | ff VDD (nA) |
+|---|---|---|---|---|
+| -40 | 9.17 | 4.70 | 54.4 | 30.4 |
+| 0 | 13.3 | 9.22 | 84.0 | 77.2 |
+| 27 | 17.7 | 20.8 | 167.5 | 183.8 |
+| 55 | 41.7 | 59.7 | 517 | 484 |
+| 85 | 148.5 | 191.9 | 1505 | 1334 |
+
+tt is at 1.2 V and ff at 1.32 V. The specification's limits are 150 nA on VDDA at tt and 27 C and 4 uA at
+ff and 85 C. At tt and 85 C, a condition that no limit names, the array draws 148.5 nA.
 
 ## Plots
 
-PLOTS
+![Write and read at ss_cold](datasheet_waveforms.png)
+
+A write of a 1 into row 0 and the next read of that row at ss_cold, from a `signoff sim` run of the
+pattern bench at ss_cold on the extracted array (build/plots_work/pattern), which printed the same
+figures as CI's run at that corner (0 bits wrong, boost peak 1.29 V, read 0.79 ns). WWL rises boosted above VDD, TAIL falls and VT lifts, and Q flips. The read
+discharges RL and DOUT follows.
+
+![Hold current against temperature](datasheet_hold_current.png)
+
+![Retention errors against VDDA](datasheet_retention.png)
+
+![Layout of the array](kt_array_layout.png)
+
+doc/plots.py draws the first three (`make plots`) from the records named in their captions. The hold
+current comes from `make hold-temperature` and the retention errors from `make retention-sweep`.
 
 ## Views delivered
 
@@ -140,4 +295,15 @@ The periphery has no layout, and there is no Liberty or LEF view of the macro.
 
 ## Not measured
 
-NOT_MEASURED
+- Noise. The sense stage switches on a read-line swing of hundreds of millivolts, and no .noise
+  estimate was made.
+- The periphery's layout. Only the array is drawn, so the periphery runs as schematics with estimated
+  wire loads, and its area is not known.
+- Dynamic current and energy of a read or a write.
+- Power-up. The array powers up with unknown data, and the behaviour during supply ramps was not
+  simulated.
+- VDDA ramp rates into and out of retention. The retention bench steps VDDA with finite edges, and the
+  model only compares VDDA with its retention level.
+- Supply drop, electromigration and ageing.
+- The controller as gates in the whole-core run. It runs there as compiled RTL, and its timing comes
+  from the flow (flow/run_flow.py).

@@ -222,8 +222,8 @@ and the header is now split at the line that starts with "Variables:".
 **The bench inputs arrived 0.15 ns before T_ARR.** The whole-core benches launched their PWL sources
 1.05 ns after CLK, and the comment beside it said that the kit's buffer brought the arrival to T_ARR.
 Measured at the core's pins in the tt pattern run, the arrival was 1.04 to 1.05 ns after the core's
-CLK, because the clock passes a buffer of its own. The sources now switch 1.21 ns after CLK, so inputs
-reach the core 1.20 to 1.21 ns after its CLK at tt. The pattern bench, which now takes its inputs from
+CLK, because the clock passes a buffer of its own. The sources now switch 1.21 ns after CLK, which by
+the same offset puts the arrival at 1.20 to 1.21 ns at tt (not measured again on those benches). The pattern bench, which now takes its inputs from
 the controller, prints the latest arrival (pattern.t_input_arrival_ns, 1.209 ns at tt).
 
 **Icarus read a concatenation as unknown.** `$isunknown({WE, A})` returned 1 in Icarus 13 with every
@@ -300,21 +300,31 @@ and NR is 0.5 um long only to hold written zeros low against the lifted VT.
 ## CPU time of a CI run
 
 Every run uses one ngspice thread. The table gives the analysis time that ngspice reported in each run
-of the last `.ci/run` on a clean clone, on this machine with 8 cores, all busy.
+of `.ci/run` on a clean clone of 2b577f1, on this machine with 8 cores, all busy. A second sign-off
+(`signoff run signoff/koktail_crossings.toml --release`, one pattern run) shared the machine with it
+for its last 75 minutes.
 
 | Runs | Count | Minutes each | CPU minutes |
 |---|---|---|---|
-| pattern, whole core, extracted array, 65 cycles | 5 | 36.4 | 182 |
-| pattern at ss, 1.32 V, -40 C (koktail_crossings) | 1 | 38.1 | 38 |
-| write_time_mc, write slice, 18 cycles | 40 | 2.9 | 117 |
-| retention and its stretch row, retention_mc, two-row slice | 50 | 1.0 | 50 |
-| read_mc, two-column slice | 80 | 0.43 | 34 |
-| array_row, both configurations | 6 | 2.4 to 4.3 | 20 |
-| read_access, hold_current, row_periph, hold_margin | 10 | up to 3.3 | 8 |
+| pattern, whole core with the controller, extracted array, 66 cycles | 5 | 74.7 to 82.7 | 393 |
+| pattern at ss, 1.32 V, -40 C (koktail_crossings) | 1 | 83.3 | 83 |
+| write_time_mc, write slice, 18 cycles | 40 | 3.8 | 150 |
+| retention and its stretch row, retention_mc, two-row slice | 50 | 1.4 | 69 |
+| model, block benches, Icarus and the whole-core reference | 5 | 8.4 to 8.9 | 43 |
+| read_mc, two-column slice | 80 | about 0.45 | about 36 |
+| array_row, both configurations | 6 | 2 to 4 | 20 |
+| read_access, hold_current, row_periph, hold_margin, and the planted faults' reruns of row_periph | 100 | up to 3.8 | 15 |
+| flow (OpenROAD, two threads) and logic_bench (Icarus) | 2 | 1.5 and 0.1 | 3 |
 
-That is about 450 CPU-minutes. The whole `.ci/run` took 54 minutes of wall time and 411 minutes of user
-CPU, over the 30-minute aim. chgtol and the 0.1 ns step limit, which the held cells and the flipping
-cells need, cost 1.3 to 1.8 times the CPU time of the first cut's settings. The write-time walk was
-shortened first, as planned: its slice has no sense stages (the walk reads nothing), which took a run
-from 190 s to 143 s, while it still writes a lone 1 into every column. It was not cut further, since
-each of the sixteen columns needs its own write of a lone 1.
+The model bench's minutes are those of `make model-params` (build/signoff/model_params), and read_mc's
+come from the CI run before this one, since the run folders of this CI run were emptied by a later
+sign-off before they were read. That is about 810 CPU-minutes of analysis against 665 minutes of user
+CPU that the whole run reported, so the analysis times of runs that share a core with others read high.
+The same tt pattern run took 3099 s alone (pattern.cpu_s, `signoff sim` with the machine half idle)
+and 4682 s in CI.
+
+The whole `.ci/run` took 101 minutes of wall time, far over the 30-minute aim and under the 120 minutes
+that a CI run may take. The controller in the pattern runs costs most of the growth from 54 minutes
+(see Controller in the whole-core run). The write-time walk was shortened in the previous release,
+and the pattern runs, whose 66 cycles the specification's checkerboard and inverse need, set the wall
+time.
