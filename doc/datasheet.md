@@ -86,6 +86,8 @@ TAIL    ~~~~~~~~~~~~~~~\__________________________________/~~~~~~~~~~~~~~~~~~~~~
 Q       =============X== written within T_WRITE of WWL ===================================
 ```
 
+RWL and DOUT show a read, and WWL, TAIL and Q a write, which take the same cycle slots.
+
 A read raises the read wordline, and each read line that holds a 1 discharges through the cell. A
 skewed inverter senses the read line and a latch passes the result to DOUT, which then holds until the
 next read opens. The consumer samples DOUT at the next rising edge, so a read has one cycle of
@@ -268,8 +270,8 @@ ff and 85 C. At tt and 85 C, a condition that no limit names, the array draws 14
 
 A write of a 1 into row 0 and the next read of that row at ss_cold, from a `signoff sim` run of the
 pattern bench at ss_cold on the extracted array (build/plots_work/pattern), which printed the same
-figures as CI's run at that corner (0 bits wrong, boost peak 1.29 V, read 0.79 ns). WWL rises boosted above VDD, TAIL falls and VT lifts, and Q flips. The read
-discharges RL and DOUT follows.
+figures as CI's run at that corner (0 bits wrong, boost peak 1.29 V, read 0.79 ns). WWL rises boosted
+above VDD, TAIL falls and VT lifts, and Q flips. The read discharges RL and DOUT follows.
 
 ![Hold current against temperature](datasheet_hold_current.png)
 
