@@ -88,7 +88,7 @@ Q       =============X== written within T_WRITE of WWL =========================
 
 RWL and DOUT show a read, and WWL, TAIL and Q a write, which take the same cycle slots.
 
-A read raises the read wordline, and each read line that holds a 1 discharges through the cell. A
+A read raises the read wordline, and each read line whose cell holds a 1 discharges through that cell. A
 skewed inverter senses the read line and a latch passes the result to DOUT, which then holds until the
 next read opens. The consumer samples DOUT at the next rising edge, so a read has one cycle of
 latency. A write drives the write bitlines from DIN, raises the boosted write wordline and turns the
