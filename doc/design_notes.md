@@ -221,10 +221,11 @@ and the header is now split at the line that starts with "Variables:".
 
 **The bench inputs arrived 0.15 ns before T_ARR.** The whole-core benches launched their PWL sources
 1.05 ns after CLK, and the comment beside it said that the kit's buffer brought the arrival to T_ARR.
-Measured at the core's pins in the tt pattern run, the arrival was 1.04 to 1.05 ns after the core's
-CLK, because the clock passes a buffer of its own. The sources now switch 1.21 ns after CLK, which by
-the same offset puts the arrival at 1.20 to 1.21 ns at tt (not measured again on those benches). The pattern bench, which now takes its inputs from
-the controller, prints the latest arrival (pattern.t_input_arrival_ns, 1.209 ns at tt).
+Measured at the core's pins in a tt run of the pattern deck with those sources, the arrival was 1.04 to
+1.05 ns after the core's CLK. The sources now switch 1.21 ns after CLK, which by the same offset puts
+the arrival at 1.20 to 1.21 ns at tt (not measured again on those benches). The pattern bench, which
+now takes its inputs from the controller, prints the latest arrival (pattern.t_input_arrival_ns,
+1.209 ns at tt, 1.19 to 1.25 ns over the five corners in CI).
 
 **Icarus read a concatenation as unknown.** `$isunknown({WE, A})` returned 1 in Icarus 13 with every
 bit known, so the model spoiled one access a run. The model tests each input on its own.
@@ -250,10 +251,12 @@ and commands) and one output vector. vlnggen also lists ports smallest first and
 or the compiler fails, so `make cosim` empties build/cosim first, and requires the library and the
 port list of benches/cosim/ports.txt.
 
-**The controller made the pattern run 1.4 times slower.** The tt pattern run took 3099 s of analysis
-against about 36 minutes with PWL sources. In a 9-cycle copy, one adc_bridge on the clock, with nothing
-behind it, added as many time points as the whole controller (1215 against 738 over the first 45 ns),
-and the DOUT bridges added none. We kept the controller on the core's own CLK, so the run carries the
+**The controller made the pattern run 1.4 to 1.7 times slower.** On the same 9 cycles the deck with
+the controller took 401 s of analysis against 233 s with PWL sources, and the tt run of all 66 cycles
+took 3099 s alone, against 36 minutes for the PWL deck in the previous CI run. In the 9-cycle copy, one
+adc_bridge on the clock, with nothing behind it, added as many time points as the whole controller
+(1215 against 738 over the first 45 ns), and the DOUT bridges added none. A digital clock source for
+the controller was not tried. We kept the controller on the core's own CLK, so the run carries the
 clock the core sees.
 
 ## Write-margin study
