@@ -109,11 +109,11 @@ array). `make hold-temperature` (runs/hold_temperature.txt) gives the hold curre
 -40 to 85 C at tt and ff, and `make retention-sweep` (runs/retention_sweep.txt) finds the first
 retention errors at 0.15 V (ff_hot) and 0.225 V (fs_hot) on the schematic slice.
 
-`signoff run --release` was started once on every configuration, on the tree of 2b577f1. koktail_crossings:
+`signoff run --release` was run once on every configuration, on the tree of 2b577f1. koktail_crossings:
 SIGNOFF PASS. kt_array: SIGNOFF FAIL, because a release admits no open item and its two 'tool:' rows
-are open. koktail: its run on the CI clone did not finish in the time available (its pattern
-runs take about 80 minutes each under full load), so no release verdict is recorded for it. CI's plain
-`signoff run` on the same tree gave SIGNOFF PASS, with nothing of koktail on signoff/pending.
+are open. koktail: SIGNOFF PASS (27 of 27 rows, both faults caught), run on the CI clone after CI.
+Its figures are the same as those quoted above, including the ones taken from the previous release's
+CI run.
 
 The datasheet is doc/datasheet.md.
 
