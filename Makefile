@@ -9,7 +9,7 @@ SHELL := /bin/bash
 LEAVES := kt_bitcell kt_predec kt_wldrv kt_boost kt_phase kt_precharge kt_sense kt_wdrv
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists layout rules layout-png cosim pattern signoff test write-time-sf write-margin crossings crossings-blocks crossings-read crossings-hold crossings-pattern model-params hold-temperature retention-sweep plots clean
+.PHONY: all netlists layout rules layout-png cosim pattern signoff test write-time-sf write-margin crossings crossings-blocks crossings-read crossings-hold crossings-pattern model-params retention-level hold-temperature retention-sweep plots clean
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python
 
@@ -25,8 +25,11 @@ build/netlists/%.spice: cells/%.sch
 		--tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlists $<
 	@test -s $@
 
+# Both parts of the pattern side by side at tt
+PATTERN_OUT ?= build/signoff/pattern
+
 pattern: netlists layout cosim
-	signoff sim $(CONFIG) pattern --corner tt
+	signoff sim $(CONFIG) pattern --corner tt --at part=1,2 -j 2 --out $(PATTERN_OUT)
 
 # kt_ctrl and kt_bist compiled by Verilator for ngspice's d_cosim, which the pattern deck loads.
 # vlnggen exits with status 0 even where Verilator or the compiler failed, so the folder is emptied
@@ -105,17 +108,20 @@ crossings-hold: netlists
 
 crossings-pattern: netlists layout
 	$(CROSSING_RECORD)
-	-signoff sim benches/crossings.toml pattern --corner $(CROSSING_PATTERN) \
+	-signoff sim benches/crossings.toml pattern --corner $(CROSSING_PATTERN) --at part=1,2 \
 		-j $(JOBS) --out build/signoff/$@ 2>&1 | tee -a runs/$@.txt
 
 # The timed model's parameters at the five corners, from the model bench. A corner whose bench fails
 # leaves no file behind, so nothing stale is copied into model/params/.
 MODEL_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 MODEL_JOBS ?= 3
+MODEL_OUT ?= build/signoff/model_params
 
+# The bench fails where the retention level that it derives differs from the committed one; here it only
+# says so, since this target writes the new level.
 model-params: netlists layout
 	rm -f build/model/koktail_*.svh
-	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) --out build/signoff/model_params
+	MODEL_PARAMS_UPDATE=1 signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j $(MODEL_JOBS) --out $(MODEL_OUT)
 	@mkdir -p model/params
 	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do cp build/model/koktail_$$corner.svh model/params/ || exit 1; done
 
@@ -140,10 +146,22 @@ hold-temperature: netlists layout
 
 retention-sweep: netlists
 	@mkdir -p runs
-	@echo "# Written by make retention-sweep: bench retention on the schematic slice at ff_hot and fs_hot, vret $(RETENTION_LEVELS) V, vread 1.08 V" > runs/retention_sweep.txt
-	-$(SWEEP_TIME) signoff sim $(CONFIG) retention --corner ff_hot,fs_hot --samples 0 --at vret=$(RETENTION_LEVELS) --at vread=1.08 \
+	@echo "# Written by make retention-sweep: bench retention_hold (1 ms hold) on the schematic slice at ff_hot and fs_hot, vret $(RETENTION_LEVELS) V, vread 1.08 V" > runs/retention_sweep.txt
+	-$(SWEEP_TIME) signoff sim $(CONFIG) retention_hold --corner ff_hot,fs_hot --samples 0 --at vret=$(RETENTION_LEVELS) --at vread=1.08 \
 		-j $(JOBS) --out build/plots_work/retention_sweep 2>&1 | tee -a runs/retention_sweep.txt
 	$(call SWEEP_NETLIST,retention_sweep)
+
+# The model's retention level at fs_hot plus 50 mV, held by the retention bench in 40 mismatch runs.
+RETAIN_FS_HOT = $(shell sed -n 's/^\.V_RETAIN(\([0-9.]*\))$$/\1/p' model/params/koktail_fs_hot.svh)
+RETAIN_OUT ?= build/plots_work/retention_level
+RETAIN_HOLD = $(shell python3 -c 'print(f"{$(RETAIN_FS_HOT) + 0.05:.3f}")' 2>/dev/null)
+
+retention-level: netlists
+	@test -n "$(RETAIN_HOLD)" || { echo "retention-level: no V_RETAIN in model/params/koktail_fs_hot.svh" >&2; exit 1; }
+	@mkdir -p runs
+	@echo "# Written by make retention-level: bench retention_hold (1 ms hold) on the schematic slice at fs_hot, 40 mismatch runs, vret $(RETAIN_HOLD) V (V_RETAIN $(RETAIN_FS_HOT) V + 50 mV), vread 1.08 V" > runs/retention_level.txt
+	-$(SWEEP_TIME) signoff sim $(CONFIG) retention_hold --corner fs_hot --samples 40 --at vret=$(RETAIN_HOLD) --at vread=1.08 \
+		-j $(JOBS) --out $(RETAIN_OUT) 2>&1 | tee -a runs/retention_level.txt
 
 # matplotlib serves these figures alone, so CI does not install it.
 plots:

@@ -75,10 +75,11 @@ def deck():
         "* every cell starts at the inverse of the first word",
         *drive.cell_states({word: HELD for word in range(drive.WORDS)}, "xarray"),
     ]
-    # Short steps, as in read_mc, so that no cell flips for the solver alone.
+    # Steps of 0.1 ns, which read_mc needed before chgtol was set, so that no cell flips for the solver alone.
+    # Longer steps were not tried on this bench.
     return drive.deck("koktail array row: a word and its inverse written into one row and read through one column",
-                      "gen_array_row.py", body, drive.stop_time(cycles()), saved, "array_row.raw", "../cells/kt_rowdec.spice",
-                      0.1e-9)
+                      "gen_array_row.py", body, drive.stop_time(cycles(), drive.LAST_EDGE), saved, "array_row.raw",
+                      "../cells/kt_rowdec.spice", 0.1e-9, usage=drive.COUNTS)
 
 
 if __name__ == "__main__":

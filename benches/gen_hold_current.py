@@ -27,7 +27,7 @@ def deck():
         ]
     sources = [f"vvdd_{name}" for name in DATA] + [f"vvdda_{name}" for name in DATA]
     return drive.deck("koktail hold current: array and periphery supplies of idle cores", "gen_hold_current.py", body,
-                      STOP, [], "hold_current.raw", max_step=10e-9, currents=sources)
+                      STOP, [], "hold_current.raw", max_step=10e-9, currents=sources, usage=drive.COUNTS)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ def cycles():
 
 
 def deck():
-    saved = ["clk", *drive.INPUTS, *(f"dout{bit}" for bit in range(drive.BITS))]
+    saved = ["clk", *(f"dout{bit}" for bit in range(drive.BITS))]
     saved += [f"{net}{index}" for net in ("wwl", "rwl") for index in range(drive.WORDS)]
     body = [
         *drive.running(cycles()),
@@ -22,8 +22,8 @@ def deck():
         "* one word of ones; every other cell holds 0, so nothing but the read cell pulls RL down",
         *drive.cell_states({word: 0xFFFF if word == ONES else 0 for word in range(drive.WORDS)}),
     ]
-    return drive.deck("koktail read access: RWL at 50% to DOUT at 50%", "gen_read_access.py", body, drive.stop_time(cycles()),
-                      saved, "read_access.raw")
+    return drive.deck("koktail read access: RWL at 50% to DOUT at 50%", "gen_read_access.py", body,
+                      drive.stop_time(cycles(), drive.LAST_EDGE), saved, "read_access.raw", usage=drive.COUNTS)
 
 
 if __name__ == "__main__":

@@ -13,9 +13,10 @@ OTHER = 0
 # under fifteen 1s, whose read devices all leak RL down while the 0 is read.
 LONE_WORD = 0b01
 OTHER_WORD = 0b10
-# With steps of 0.5 ns, ngspice flipped a cell holding 0 in one step, with no terminal moving, in 5 of 40
-# mismatch runs at ff_hot. Steps of at most 0.1 ns keep every cell where its terminals put it.
-STEP = 0.1e-9
+# Steps of 0.5 ns once let a cell holding 0 flip in one step, with no terminal moving, in 5 of 40 mismatch
+# runs at ff_hot. With the configuration's chgtol=1e-15 and abstol=1e-13, all 40 runs read right at 0.5 ns,
+# and reads and margins stayed within 1 ps and 2 mV of runs at 0.1 ns.
+STEP = 0.5e-9
 
 
 def cycles():
@@ -40,8 +41,8 @@ def deck():
           for word, value in states.items() for bit in COLUMNS),
     ]
     return drive.deck("koktail read under mismatch: a lone 1 against the keeper, a lone 0 under fifteen leaking 1s",
-                      "gen_read_mc.py", body, drive.stop_time(cycles()), saved, "read_mc.raw",
-                      "../netlist/koktail_columns.spice", STEP)
+                      "gen_read_mc.py", body, drive.stop_time(cycles(), drive.LAST_EDGE), saved, "read_mc.raw",
+                      "../netlist/koktail_columns.spice", STEP, usage=drive.COUNTS)
 
 
 if __name__ == "__main__":

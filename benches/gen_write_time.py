@@ -16,7 +16,7 @@ def cycles():
 
 
 def deck():
-    saved = ["clk", f"xcore.wwl{WORD}", f"xcore.tail{WORD}", f"xcore.xr{WORD}.vt"]
+    saved = ["clk", f"xcore.wwl{WORD}", f"xcore.xr{WORD}.vt"]
     saved += [f"xcore.xr{WORD}.xc{bit}.q" for bit in range(drive.BITS)]
     body = [
         *drive.running(cycles(), "koktail_write1", "one-row slice of the core, without its sense stages", outputs=False),
@@ -24,8 +24,9 @@ def deck():
         "* the row starts at 0",
         *drive.cell_states({WORD: 0}, "xcore"),
     ]
-    return drive.deck("koktail write time: a single 1 walked over zeros", "gen_write_time.py", body, drive.stop_time(cycles()),
-                      saved, "write_time.raw", "../netlist/koktail_slices.spice")
+    return drive.deck("koktail write time: a single 1 walked over zeros", "gen_write_time.py", body,
+                      drive.stop_time(cycles(), drive.LAST_EDGE), saved, "write_time.raw", "../netlist/koktail_slices.spice",
+                      usage=drive.COUNTS)
 
 
 if __name__ == "__main__":

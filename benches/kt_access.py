@@ -110,9 +110,10 @@ def input_margin(waves, supply, rises, cycles):
     return least
 
 
-def read_access(waves, supply, rises, cycles, bits=range(drive.BITS), wordlines="rwl"):
-    """The longest time from RWL at 50% to a DOUT that changes at 50%, over every read."""
-    time, longest, previous = waves["time"], None, None
+def read_access(waves, supply, rises, cycles, bits=range(drive.BITS), wordlines="rwl", first=None):
+    """The longest time from RWL at 50% to a DOUT that changes at 50%, over every read. The first read is
+    timed only where first gives the word that DOUT holds before it."""
+    time, longest, previous = waves["time"], None, first
     for index, (kind, word, expected) in enumerate(cycles):
         if kind != "read":
             continue

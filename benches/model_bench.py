@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Model bench: the timed model's parameters from block benches, its read time in Icarus, and the whole core's."""
 
+import math
 import os
 import re
 import resource
 import subprocess
 import sys
 from pathlib import Path
+from statistics import NormalDist
 
 import numpy as np
 
@@ -18,6 +20,7 @@ import write_time_post
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "koktail_model.sv"
 TESTBENCH = ROOT / "benches" / "model_tb.sv"
+PARAMETERS = ROOT / "model" / "params"
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 SUPPLIES = {"LOW": 1.08, "NOMINAL": 1.20, "HIGH": 1.32}
@@ -25,7 +28,11 @@ ZEROS, ONES = 5, 10
 COLUMN = 0
 WRITTEN_ROW = 0
 WRITTEN_BITS = (0, 15)
-RETAIN_START, RETAIN_STEP, RETAIN_FLOOR = 0.85, 0.01, 0.05
+RETAIN_START, RETAIN_TOP, RETAIN_STEP, RETAIN_FLOOR = 0.85, 0.50, 0.005, 0.05
+RETAIN_SAMPLES, RETAIN_SEED = 40, 1
+SWEEP_START, SWEEP_STEP, SWEEP_BEYOND = -0.05, 0.005, 0.15
+MACRO_BITS, MACRO_YIELD, SIGMA_CONFIDENCE = 256, 0.999, 0.95
+UPDATE = "MODEL_PARAMS_UPDATE"
 
 # ngspice says so in its log, though it may still exit with 0
 FAILED = re.compile(r"(?im)^\s*error\b|timestep too small|simulation\(s\) aborted|^\s*fatal|cannot open|could not find")
@@ -38,14 +45,16 @@ class BenchError(Exception):
 
 # cycles
 
-def reference_cycles():
-    """Both words written over their inverse, then read alternately; only the last three reads are timed."""
+def model_cycles():
+    """The model's run in Icarus: both words written over their inverse, then read alternately; only the last
+    three reads are timed."""
     return [("write", ZEROS, 0), ("write", ONES, 0xFFFF),
             ("read", ZEROS, 0), ("read", ONES, 0xFFFF), ("read", ZEROS, 0), ("read", ONES, 0xFFFF),
             ("idle", ONES, 0xFFFF)]
 
 
 def read_cycles():
+    """Reads of the read-path bench and the whole-core reference, on states set by .ic; the first is not timed."""
     return [("read", ZEROS, 0), ("read", ONES, 0xFFFF), ("read", ZEROS, 0), ("idle", ZEROS, 0)]
 
 
@@ -155,45 +164,83 @@ def write_deck(environment, supply, raw="write.raw"):
 
 
 def reference_deck(environment, flat):
-    cycles = reference_cycles()
+    cycles = read_cycles()
     body = [
         *prologue(environment, float(environment["SIGNOFF_VDD"]), "netlist/koktail_core.spice"),
         *drive.running(cycles),
         "",
-        "* each written word starts as its inverse; every other cell holds 0",
-        *array_states({ZEROS: 0xFFFF}, flat),
+        "* the word of ones and the word of zeros; every other cell holds 0",
+        *array_states({ONES: 0xFFFF}, flat),
     ]
-    saved = ["clk", *drive.INPUTS, *(f"dout{bit}" for bit in range(drive.BITS))]
-    saved += [f"{net}{index}" for net in ("wwl", "rwl") for index in range(drive.WORDS)]
+    saved = ["clk", *(f"dout{bit}" for bit in range(drive.BITS)), f"rwl{ZEROS}", f"rwl{ONES}"]
     return drive.deck("koktail model: whole-core reference read", "model_bench.py", body, drive.stop_time(cycles),
                       saved, "reference.raw", include=environment["SIGNOFF_HEADER"])
 
 
 def retention_levels():
-    count = int(round((RETAIN_START - RETAIN_FLOOR) / RETAIN_STEP)) + 1
-    return [round(RETAIN_START - index * RETAIN_STEP, 3) for index in range(count)]
+    """0.85 V, then RETAIN_TOP down to RETAIN_FLOOR in RETAIN_STEP."""
+    count = int(round((RETAIN_TOP - RETAIN_FLOOR) / RETAIN_STEP)) + 1
+    return [RETAIN_START, *(round(RETAIN_TOP - index * RETAIN_STEP, 3) for index in range(count))]
 
 
-def retention_deck(environment):
-    """The N-curve deck of benches/hold_margin.sp, swept over VDDA from RETAIN_START down."""
+def curve_name(level):
+    return f"ncurve_{level * 1e3:.0f}.txt"
+
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch sections in place of the plain ones, and our own seed."""
+    lines, swapped = [], 0
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\.lib\s+\S*corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+)\s*", line, re.IGNORECASE)
+        if match:
+            section = match.group(3)
+            line = match.group(1) + (section if section.endswith("_mismatch") else f"{section}_mismatch")
+            swapped += match.group(2).lower() == "moslv"
+        elif re.match(r"(?i)\.option\b", line):
+            line = re.sub(r"(?i)\bseed\s*=\s*\d+\s*", "", line).rstrip()
+            line = f"{line} seed={seed}" if line.lower() != ".option" else f".option seed={seed}"
+        lines.append(line)
+    if swapped != 1:
+        raise BenchError("the corner's header loads no sg13_lv models from cornerMOSlv.lib")
+    if not any(re.search(rf"\bseed={seed}\b", line) for line in lines):
+        raise BenchError("the corner's header has no .option line to carry the seed")
+    return "\n".join(lines) + "\n"
+
+
+def retention_deck(environment, header):
+    """RETAIN_SAMPLES copies of the cell of benches/hold_margin.sp, each drawing its own mismatch, with their Q
+    nodes swept together at each level of VDDA."""
     text = (ROOT / "benches" / "hold_margin.sp").read_text()
-    circuit = text.split("\n.meas", 1)[0].splitlines()[1:]
-    if not any(line.startswith(".dc vq") for line in circuit):
-        raise BenchError("benches/hold_margin.sp has no N-curve sweep of vq")
+    circuit = text.split("\n* N-curve", 1)[0].splitlines()[1:]
+    cells = [line for line in circuit if line.split()[:1] == ["xcell"]]
+    if len(cells) != 1 or not any(line.split()[:1] == ["vvdda"] for line in circuit):
+        raise BenchError("benches/hold_margin.sp no longer holds one xcell on a source vvdda")
+    copies = []
+    for sample in range(RETAIN_SAMPLES):
+        copies += [cells[0].replace("xcell", f"xcell{sample}", 1), f"vq{sample} q xcell{sample}.q 0"]
+    circuit = [line for line in circuit if line not in cells]
+    currents = " ".join(f"i(vq{sample})" for sample in range(RETAIN_SAMPLES))
     loop = []
     for level in retention_levels():
-        loop += [f"alterparam vret={level:.3f}", "reset", "run", f"wrdata ncurve_{level * 1e3:.0f}.txt i(vq)"]
+        loop += [f"alter vvdda dc={level:.3f}", f"dc vq {SWEEP_START:.3f} {level + SWEEP_BEYOND:.3f} {SWEEP_STEP * 1e3:g}m",
+                 f"wrdata {curve_name(level)} {currents}"]
     return [
-        "koktail model: N-curves of one cell, VDDA swept down",
+        "koktail model: N-curves of mismatched cells, VDDA swept down",
         "* Generated by benches/model_bench.py from benches/hold_margin.sp.",
-        f".include {environment['SIGNOFF_HEADER']}",
+        f".include {header}",
         f".include {environment['SIGNOFF_NETLIST']}",
         f".param vret={RETAIN_START:.3f}",
         *circuit,
         "",
+        "* cells under test, each with an ammeter on Q",
+        "vq q 0 0",
+        *copies,
+        "",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
+        "set wr_singlescale",
+        "* VDDA moves by alter, not alterparam, because reset parses the kit's mismatch library again (about 4 s).",
         *loop,
         "rusage time",
         ".endc",
@@ -269,26 +316,38 @@ def zero_crossings(current):
     return int(np.count_nonzero(signs[1:] != signs[:-1]))
 
 
-def read_curve(path):
-    """The current column of an ngspice wrdata file with vector names."""
+def read_curves(path, count):
+    """(Q, currents with one column a cell) of an ngspice wrdata file with one scale and vector names."""
     path = Path(path)
     if not path.is_file():
         raise wave.WaveError(f"{path}: no such N-curve")
     rows = path.read_text(errors="replace").split("\n")
-    if not rows or "i(vq)" not in rows[0].lower():
-        raise wave.WaveError(f"{path}: no i(vq) column")
+    names = rows[0].lower().split()
+    if names != ["v-sweep", *(f"i(vq{sample})" for sample in range(count))]:
+        raise wave.WaveError(f"{path}: the columns are not the sweep and i(vq0) to i(vq{count - 1})")
     try:
         table = np.array([[float(field) for field in row.split()] for row in rows[1:] if row.strip()])
     except ValueError:
         raise wave.WaveError(f"{path}: a row is not numbers") from None
-    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != 2:
-        raise wave.WaveError(f"{path}: not two columns of points")
-    return table[:, 1]
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != count + 1:
+        raise wave.WaveError(f"{path}: not {count + 1} columns of points")
+    return table[:, 0], table[:, 1:]
+
+
+def check_sweep_end(sweep, current):
+    """The last zero of an N-curve must lie well inside the sweep, or a stored 1 may lie beyond it."""
+    signs = np.sign(np.asarray(current, dtype=float))
+    for index in range(1, signs.size):
+        if signs[index] == 0:
+            signs[index] = signs[index - 1]
+    changes = np.nonzero(signs[1:] * signs[:-1] < 0)[0]
+    if changes.size and sweep[-1] - sweep[changes[-1]] < SWEEP_BEYOND / 3:
+        raise wave.WaveError(f"an N-curve crosses zero near {sweep[changes[-1]]:.3f} V, too close to the end of its sweep")
 
 
 def retention_voltage(curves):
-    """The lowest level, going down from the first, above which every N-curve crosses zero three times.
-    curves is [(VDDA, current)] in the order swept."""
+    """The lowest level, going down from the first, above which every N-curve of one cell crosses zero three
+    times. curves is [(VDDA, current)] in the order swept."""
     levels = [level for level, _ in curves]
     if not levels or levels != sorted(levels, reverse=True):
         raise wave.WaveError("the N-curves are not swept downward")
@@ -302,6 +361,73 @@ def retention_voltage(curves):
     if lowest is None:
         raise wave.WaveError(f"the cell is not bistable at {levels[0]:.3f} V")
     return lowest
+
+
+def sigma_factor(count, confidence=SIGMA_CONFIDENCE):
+    """The factor that takes a sample sigma of count values to its upper confidence bound, from the chi-square
+    quantile by the Wilson-Hilferty approximation."""
+    if count < 10:
+        raise wave.WaveError(f"{count} samples are too few for a sigma")
+    freedom = count - 1
+    spread = math.sqrt(2 / (9 * freedom))
+    quantile = freedom * (1 - 2 / (9 * freedom) + NormalDist().inv_cdf(1 - confidence) * spread) ** 3
+    return math.sqrt(freedom / quantile)
+
+
+def cell_sigmas(bits=MACRO_BITS, macro_yield=MACRO_YIELD):
+    """Sigmas above the mean at which one cell in bits fails in 1 - macro_yield of macros."""
+    return NormalDist().inv_cdf(macro_yield ** (1 / bits))
+
+
+def retention_rule(levels):
+    """(V_RETAIN, statistics) from each sample's lowest bistable VDDA. The worst cell needs the highest VDDA, so
+    the level is the mean plus cell_sigmas() upper-bound sigmas, never below the highest sample, rounded up to
+    1 mV."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size < 10 or not np.all(np.isfinite(levels)):
+        raise wave.WaveError(f"{levels.size} finite sample levels; 10 or more are needed")
+    mean, sigma = float(levels.mean()), float(levels.std(ddof=1))
+    if not sigma > 0:
+        raise wave.WaveError("every sample lost bistability at the same level, so mismatch did not act")
+    bound = sigma * sigma_factor(levels.size)
+    level = max(mean + cell_sigmas() * bound, float(levels.max()))
+    statistics = {"mean": mean, "sigma": sigma, "sigma_bound": bound, "lowest": float(levels.min()),
+                  "highest": float(levels.max()), "count": int(levels.size)}
+    return math.ceil(round(level * 1e3, 6)) / 1e3, statistics
+
+
+def retention_note(statistics):
+    """Comment lines that state the rule beside V_RETAIN."""
+    return [
+        f"V_RETAIN: {statistics['count']} mismatch N-curves of the schematic cell (the kit's mismatch models, seed "
+        f"{RETAIN_SEED}), VDDA {RETAIN_START:.2f} V and then {RETAIN_TOP:.2f} V down in {RETAIN_STEP * 1e3:g} mV steps.",
+        f"Each sample's lowest bistable VDDA: mean {statistics['mean']:.4f} V, sigma {statistics['sigma'] * 1e3:.1f} mV, "
+        f"{statistics['lowest']:.3f} to {statistics['highest']:.3f} V.",
+        f"V_RETAIN = mean + {cell_sigmas():.2f} x {statistics['sigma_bound'] * 1e3:.1f} mV, rounded up to 1 mV and never below the "
+        "highest sample.",
+        f"{cell_sigmas():.2f} sigma leaves {MACRO_BITS} cells intact in {MACRO_YIELD:.1%} of macros, and "
+        f"{statistics['sigma_bound'] * 1e3:.1f} mV is the {SIGMA_CONFIDENCE:.0%} upper bound of sigma from {statistics['count']} samples.",
+    ]
+
+
+def committed_level(path):
+    """V_RETAIN of a parameter file in model/params."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such parameter file")
+    found = re.findall(r"(?m)^\s*\.V_RETAIN\(\s*([0-9.eE+-]+)\s*\)", path.read_text(errors="replace"))
+    if len(found) != 1:
+        raise BenchError(f"{path}: {len(found)} V_RETAIN entries, one expected")
+    return float(found[0])
+
+
+def stale_level(corner, derived, committed):
+    """A message where the committed V_RETAIN is not the one derived, else None. The level is deterministic
+    (fixed seed, same netlist), so any difference means that model/params is stale."""
+    if committed is not None and abs(committed - derived) < 5e-4:
+        return None
+    told = "no committed level" if committed is None else f"the committed level is {committed:.3f} V"
+    return f"this run derives V_RETAIN = {derived:.3f} V at {corner}, {told}; run make model-params"
 
 
 def parse_testbench(text):
@@ -367,8 +493,9 @@ def error_percent(model, reference):
     return abs(model - reference) / reference * 100
 
 
-def parameter_text(corner, values, origin):
-    """The model's parameter override list, one .NAME(value) a line, after comment lines saying where it came from."""
+def parameter_text(corner, values, origin, retention=()):
+    """The model's parameter override list, one .NAME(value) a line, after comment lines saying where it came from.
+    The lines of retention go just above V_RETAIN."""
     names = ["VDD", "T_OPEN", "T_READ", "T_WRITE", "T_CLOSE"]
     missing = [f"{name}_{point}" for name in names for point in SUPPLIES if f"{name}_{point}" not in values]
     missing += [] if "V_RETAIN" in values else ["V_RETAIN"]
@@ -376,7 +503,7 @@ def parameter_text(corner, values, origin):
         raise BenchError(f"parameters missing: {', '.join(missing)}")
     entries = [f'.CORNER("{corner}")']
     entries += [f".{name}_{point}({values[f'{name}_{point}']:.4f})" for name in names for point in SUPPLIES]
-    entries.append(f".V_RETAIN({values['V_RETAIN']:.3f})")
+    entries.append("\n".join([*(f"// {line}" for line in retention), f".V_RETAIN({values['V_RETAIN']:.3f})"]))
     comments = ["// Generated by benches/model_bench.py, the command of bench model in signoff/koktail.toml.",
                 *(f"// {line}" for line in origin)]
     return "\n".join([*comments, ",\n".join(entries), ""])
@@ -449,12 +576,21 @@ def main():
                        f"T_WRITE_{point}": writing * 1e9, f"T_CLOSE_{point}": closing * 1e9})
         print(f"block benches at {level:.2f} V done", file=sys.stderr)
 
-    # retention level
+    # retention level from mismatched cells
     for level in retention_levels():
-        (folder / f"ncurve_{level * 1e3:.0f}.txt").unlink(missing_ok=True)
-    simulate(folder, "retention", retention_deck(environment))
-    values["V_RETAIN"] = retention_voltage([(level, read_curve(folder / f"ncurve_{level * 1e3:.0f}.txt"))
-                                            for level in retention_levels()])
+        (folder / curve_name(level)).unlink(missing_ok=True)
+    header = folder / "mismatch_header.spice"
+    header.write_text(mismatch_header(Path(environment["SIGNOFF_HEADER"]).read_text(errors="replace"), RETAIN_SEED))
+    simulate(folder, "retention", retention_deck(environment, header.resolve()))
+    curves = {level: read_curves(folder / curve_name(level), RETAIN_SAMPLES) for level in retention_levels()}
+    for sweep, currents in curves.values():
+        for sample in range(RETAIN_SAMPLES):
+            check_sweep_end(sweep, currents[:, sample])
+    samples = [retention_voltage([(level, currents[:, sample]) for level, (_, currents) in curves.items()])
+               for sample in range(RETAIN_SAMPLES)]
+    values["V_RETAIN"], spread = retention_rule(samples)
+    committed_file = PARAMETERS / f"koktail_{corner}.svh"
+    committed = None if os.environ.get(UPDATE) and not committed_file.is_file() else committed_level(committed_file)
 
     # parameter file
     try:
@@ -465,9 +601,9 @@ def main():
         f"Corner {corner} ({environment['SIGNOFF_PROCESS']}, {environment['SIGNOFF_TEMP']} C), block benches at "
         f"{', '.join(f'{level:.2f}' for level in SUPPLIES.values())} V, run in {run_folder}.",
         f"Read path on the {'extracted' if flat else 'schematic'} kt_array, write path on the schematic one-row slice, "
-        "retention from the N-curve of the schematic cell.",
+        "retention from mismatch N-curves of the schematic cell.",
     ]
-    text = parameter_text(corner, values, origin)
+    text = parameter_text(corner, values, origin, retention_note(spread))
     published = ROOT / "build" / "model" / f"koktail_{corner}.svh"
     published.parent.mkdir(parents=True, exist_ok=True)
     published.write_text(text)
@@ -475,10 +611,11 @@ def main():
     local.write_text(text)
 
     # model in Icarus, and the whole core as reference
-    cycles = reference_cycles()
+    cycles = model_cycles()
     model_time, model_errors = model_read(run_testbench(folder, local, cycles, supply), cycles)
     if model_errors:
         raise BenchError(f"the model read {model_errors} bits wrong")
+    cycles = read_cycles()
     simulate(folder, "reference", reference_deck(environment, flat))
     waves = wave.read_raw(folder / "reference.raw")
     rises = access.clock_edges(waves, supply, cycles)
@@ -496,12 +633,23 @@ def main():
     wave.say("model", "t_write_ns", values[f"T_WRITE_{point}"])
     wave.say("model", "t_close_ns", values[f"T_CLOSE_{point}"])
     wave.say("model", "v_retain_v", values["V_RETAIN"])
+    wave.say("model", "v_retain_mean_v", spread["mean"])
+    wave.say("model", "v_retain_sigma_mv", spread["sigma"] * 1e3)
+    wave.say("model", "v_retain_highest_v", spread["highest"])
+    if committed is not None:
+        wave.say("model", "v_retain_committed_v", committed)
     wave.say("model", "cpu_s", used.ru_utime + used.ru_stime)
+
+    stale = stale_level(corner, values["V_RETAIN"], committed)
+    if stale:
+        print(f"model_bench: {stale}", file=sys.stderr)
+        return 0 if os.environ.get(UPDATE) else 1
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (BenchError, wave.WaveError, KeyError, ValueError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -142,7 +142,9 @@ xwwen wen 0 cparasitic c=10f
 + v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 + v(xphase.cer) v(tail5) v(tail10) v(tail4) v(xrow5.vt) v(xrow10.vt)
 + v(xrow5.xc0.q) v(xrow5.xc1.q) v(xrow10.xc0.q) v(xrow10.xc1.q)
-.tran 20p 96n 0 10p
+* Steps of 20 ps keep every edge within 5 ps of a run at 10 ps, at 0.57 times its cost. At 40 ps the
+* phase generator's edges came 10 ps late (ss_cold).
+.tran 20p 96n 0 20p
 
 * clock edges
 .meas tran clk_rise0 when v(clk)={vdd*0.5} rise=1
@@ -268,6 +270,7 @@ xwwen wen 0 cparasitic c=10f
 .control
 set num_threads=1
 run
+rusage time traniter tranpoints accept rejected
 
 * largest level on a wordline while its row is not selected
 let row5 = time gt 40e-9

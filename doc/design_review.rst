@@ -5,7 +5,11 @@ Before the first circuit was drawn, the plan of koktail was read against the req
 concrete cases were worked through it by hand. Each finding below is a case that failed
 on the plan, with what was changed and where the project checks it now. A second reading of the plan
 added the cases C1 to C3, and a reading of the plan for the drawn array, the model and the logic,
-with the first cut measured at the crossings of the ranges, added R10 to R17. Every fix is now built, and each row names the check that covers it.
+with the first cut measured at the crossings of the ranges, added R10 to R17. A third reading, of the
+released figures, signoff's reports and the CPU table, and of the plan for the drawn periphery and the
+second bank, added R18 to R30. Every fix up to R22, and R27 and R30, is built, and each row names the
+check that covers it. R23 to R26, R28 and R29 belong to the drawn periphery and the second bank, which
+are not built yet, and their rows say so.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +139,7 @@ with the first cut measured at the crossings of the ranges, added R10 to R17. Ev
        runs/crossings-blocks.txt. The flow (flow/run_flow.py, rows flow_setup_slack and
        flow_hold_slack) constrains the controller's outputs to reach the core by T_ARR at its slow and
        fast corners with the 5% derate. The pattern bench runs the controller through d_cosim, and its
-       outputs reach the core at T_ARR (pattern.t_input_arrival_ns). The planted fault
+       outputs reach the core at T_ARR or later (row pattern_input_arrival). The planted fault
        short_delay_line fails input_settle_margin.
    * - R12
      - An array-alone bench driven from standard cells leaves WWL at VDD and cannot write a 1 at
@@ -144,8 +148,8 @@ with the first cut measured at the crossings of the ranges, added R10 to R17. Ev
      - Bench array_row drives the drawn array through the real periphery as schematics (kt_phase,
        kt_rowdec with kt_boost, the column circuits) and writes and reads both values at tt, ss_cold
        and ff_hot.
-     - Row array_row_errors in signoff/kt_array.toml, and the same row in signoff/koktail.toml,
-       which stands in while signoff refuses the first (on signoff/pending with its reason).
+     - Row array_row_errors in signoff/koktail.toml, with the extracted array beside the schematic
+       periphery. signoff/kt_array.toml no longer runs it (R18).
    * - R13
      - The CPU table left out the controller's transistors and the reruns of the planted faults.
      - serious
@@ -193,3 +197,100 @@ with the first cut measured at the crossings of the ranges, added R10 to R17. Ev
        metastable point, which is a DC result and needs no hold time.
      - Rows hold_static (every corner) and hold_static_mc (40 mismatch runs at ss_cold and ff_hot),
        beside the retention rows.
+   * - R18
+     - The row array_row_errors of signoff/kt_array.toml drives the drawn array through kt_phase,
+       kt_rowdec, kt_boost and one column, which have no layout. signoff fails such a row at every
+       corner of a kind-analog configuration, as its manual says, so the configuration could not be
+       released. It had been listed as a fault of the tool.
+     - serious
+     - kt_array.toml holds only benches on the drawn array. Bench array_hold ties every wordline low
+       and every WBL, RL and TAIL high with the kit's tie cells and takes the VDDA current with all
+       zeros and all ones. The write through the real periphery stays in signoff/koktail.toml.
+     - Rows array_hold_tt (150 nA) and array_hold_ff (4 uA) of signoff/kt_array.toml, and
+       ``signoff run signoff/kt_array.toml --release``.
+   * - R19
+     - The row rules_violations ran layout/rules.py on the GDS as a command bench. Such a bench never
+       reads the simulated netlist, so signoff gives it no value.
+     - minor
+     - The row is gone. ``make rules`` runs in .ci/run with its tests and fails on any violation.
+     - .ci/run (``make rules``, tests/test_rules.py).
+   * - R20
+     - The model's V_RETAIN came from one nominal cell. At fs_hot, 50 mV above that level, one of 40
+       mismatch samples of the hold_margin bench kept only 33 mV of N-curve margin, so a worse cell
+       among 256 loses its data where the model still holds it.
+     - serious
+     - The model bench takes the level from 40 mismatch N-curves at each corner, extended to the
+       worst of 256 cells by the rule written beside the parameter in model/params/.
+     - The model bench at every corner, which prints the level it derives beside the committed one,
+       and the recorded retention run at fs_hot with VDDA at the new level plus 50 mV
+       (``make retention-level``).
+   * - R21
+     - A ``signoff run --release`` on the CI clone emptied the CI run's folders before their figures
+       were read, so the README quoted seven rows from the previous release.
+     - minor
+     - Every figure in the README and the datasheet names the run that made it, and the figures of a
+       CI run are read before any other sign-off runs in its clone.
+     - The results tables of the README and the datasheet.
+   * - R22
+     - CI took 101 minutes against a 120-minute landing limit, and drawing the periphery adds
+       extraction to every whole-core run.
+     - serious
+     - The pattern runs in two parts, the controller is driven by digital sources, the benches'
+       transients were shortened and the cost of a time point was cut where a measured run showed no
+       loss (doc/design_notes.md, Simulation). .ci/run runs one configuration at a time on every core,
+       the longest first.
+     - The CPU table and wall time of the clean-clone CI run in doc/design_notes.md.
+   * - R23
+     - A listed, drawn koktail_core at the top of a whole-core deck would hide kt_array from the
+       locked rows that name it, and those rows would give no value.
+     - serious
+     - The periphery is to be drawn as its own listed cell, koktail_periphery, beside kt_array at the
+       top of every whole-core deck, and the assembled core judged only in its own configuration.
+     - Not built yet: the periphery has no layout.
+   * - R24
+     - WWL and RWL end on Metal2 at the last column and TAIL enters the tail on a Metal1 stub, so a
+       driver column placed beside the array meets none of the 48 lines.
+     - serious
+     - WWL and RWL are to be carried through the tail on Metal2 and TAIL brought out on Metal2.
+     - Not built yet: the core's LVS, once the periphery is drawn.
+   * - R25
+     - The n-well of the WWL drivers' PMOS on the boosted rail VWL adds about 31 fF that neither the
+       schematic nor Magic's extraction holds. The write margin of 40 mismatch runs at ss_cold would
+       fall from about 35 to 15 mV.
+     - serious
+     - Benches that hold the boost are to add the well's junction from its drawn area and perimeter,
+       and the MIM is to be resized.
+     - Not built yet: the drivers have no layout.
+   * - R26
+     - The row periphery bench reads the boost peak 42 mV below the whole pattern at ss, 1.32 V,
+       -40 C with the MIM at wcs.
+     - minor
+     - The crossing's peak comes from a short whole-core write bench (boost_peak), not from
+       row_periph. The whole pattern at the crossings stays a recorded make target.
+     - Row crossing_boost_peak of signoff/koktail_crossings.toml, and ``make crossings-pattern``
+       (runs/crossings-pattern.txt). The drawn-periphery part of this finding is not built yet.
+   * - R27
+     - With the controller clocked by its own digital source, the core's inputs could arrive about
+       0.1 ns before T_ARR after the buffered CLK, so pattern_input_margin would read optimistic.
+     - minor
+     - The pattern bench measures the latest input edge at the core's pins after the core's CLK and
+       prints it (pattern.t_arrival_ns). d_cosim's delay is set so that it is T_ARR or later.
+     - Row pattern_input_arrival at every corner, both parts.
+   * - R28
+     - A second bank on shared wordlines is written by every write to the first.
+     - serious
+     - Each bank is to have its own row drivers gated by a bank bit, and the floorplan leaves room.
+     - Not built yet: the second bank.
+   * - R29
+     - The estimated wire loads inside kt_rowdec.spice and koktail_core.spice are ideal capacitors,
+       which fail the LVS of a drawn cell.
+     - minor
+     - The estimates are to move into the benches that need them once the periphery is drawn.
+     - Not built yet: the core's LVS.
+   * - R30
+     - When a read of a 1 follows a 1, the output latch opens while RL is still precharged, and DOUT
+       falls for about 0.3 ns at ss_cold before it returns high.
+     - minor
+     - The datasheet's timing table says that DOUT is valid T_READ after the read wordline opens
+       and may dip before then. The controller samples DOUT at the next rising edge.
+     - The timing table of doc/datasheet.md.

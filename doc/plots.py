@@ -80,6 +80,12 @@ def read_record(path, bench):
     return points
 
 
+def lines_of(path):
+    """The lines of a record, or none where it is missing (read_record then says so)."""
+    path = Path(path)
+    return path.read_text(errors="replace").splitlines() if path.is_file() else []
+
+
 def number_of(text, path, number):
     try:
         value = float(text)
@@ -135,7 +141,10 @@ def hold_table(path):
 
 def retention_table(path):
     """{corner: [(vret, bits read back wrong)]}, from the highest level down."""
-    points = read_record(path, "retention")
+    # The sweep runs bench retention_hold. Records made before that bench existed name bench retention,
+    # which then held for the same 1 ms.
+    bench = "retention_hold" if any(line.startswith("retention_hold ") for line in lines_of(path)) else "retention"
+    points = read_record(path, bench)
     table = {}
     for corner in RETENTION_CORNERS:
         rows = []
@@ -282,7 +291,7 @@ def draw_retention(record, out):
         axis.axvline(level, color=shade, linestyle=":", linewidth=1)
         axis.text(level, axis.get_ylim()[1], f"{level:g} V {text} ", fontsize=7, va="top", ha="right")
     held = len(retention_plan.WRITTEN) * drive.BITS
-    axis.set_xlabel(f"VDDA during the {retention_plan.HOLD * 1e3:g} ms hold (V)")
+    axis.set_xlabel(f"VDDA during the {retention_plan.LONG_HOLD * 1e3:g} ms hold (V)")
     axis.set_ylabel(f"Bits read back wrong, of {held}")
     axis.set_title(f"Retention errors against VDDA, read back at {READ_LEVEL} V")
     axis.legend(fontsize=8)

@@ -13,7 +13,7 @@ import synthetic  # noqa: E402
 
 SUPPLY = synthetic.SUPPLY
 CLEAN = synthetic.pattern_run()
-CYCLES = plan.cycles()
+CYCLES = plan.cycles(1)
 WRITES = [index for index, cycle in enumerate(CYCLES) if cycle[0] == "write"]
 
 
@@ -26,13 +26,13 @@ class Errors(unittest.TestCase):
         self.assertEqual(access.read_errors(CLEAN, SUPPLY, edges(CLEAN), CYCLES), 0)
 
     def test_wrong_bits_counted(self):
-        first_read = next(index for index, cycle in enumerate(plan.cycles()) if cycle[0] == "read")
+        first_read = next(index for index, cycle in enumerate(plan.cycles(1)) if cycle[0] == "read")
         waves = synthetic.pattern_run(flipped=[(first_read, 3), (first_read + 5, 0), (first_read + 5, 15)])
         self.assertEqual(access.read_errors(waves, SUPPLY, edges(waves), CYCLES), 3)
 
     def test_late_data_is_an_error(self):
         # DOUT that settles after the sampling point counts as wrong.
-        first_read = next(index for index, cycle in enumerate(plan.cycles()) if cycle[0] == "read")
+        first_read = next(index for index, cycle in enumerate(plan.cycles(1)) if cycle[0] == "read")
         waves = synthetic.pattern_run(late_reads=[(first_read + 1, 18.5e-9)])
         self.assertEqual(access.read_errors(waves, SUPPLY, edges(waves), CYCLES), drive.BITS)
 
@@ -90,7 +90,7 @@ class Glitch(unittest.TestCase):
 
 
     def test_worst_in_both_orders(self):
-        for first, second in ((3, 40), (40, 3)):
+        for first, second in ((3, 30), (30, 3)):
             waves = {name: values.copy() for name, values in CLEAN.items()}
             for cycle, level, line in ((first, 0.3, "v(rwl7)"), (second, 0.4, "v(wwl9)")):
                 inside = (CLEAN["time"] > drive.edge(cycle)) & (CLEAN["time"] < drive.edge(cycle) + 1e-9)
@@ -123,7 +123,7 @@ class ReadAccess(unittest.TestCase):
         self.assertAlmostEqual(access.read_access(waves, SUPPLY, edges(waves), CYCLES), 2.0e-9, delta=2e-12)
 
     def test_worst_in_both_orders(self):
-        reads = [index for index, cycle in enumerate(plan.cycles()) if cycle[0] == "read"]
+        reads = [index for index, cycle in enumerate(plan.cycles(1)) if cycle[0] == "read"]
         for cycle in (reads[1], reads[-1]):
             waves = synthetic.pattern_run(late_reads=[(cycle, 0.5e-9)])
             self.assertAlmostEqual(access.read_access(waves, SUPPLY, edges(waves), CYCLES), 1.5e-9, delta=2e-12)
@@ -134,7 +134,7 @@ class ReadAccess(unittest.TestCase):
         self.assertAlmostEqual(access.read_access(waves, SUPPLY, edges(waves), CYCLES), 0.0, delta=1e-15)
 
     def test_dout_that_never_switches(self):
-        reads = [index for index, cycle in enumerate(plan.cycles()) if cycle[0] == "read"]
+        reads = [index for index, cycle in enumerate(plan.cycles(1)) if cycle[0] == "read"]
         waves = synthetic.pattern_run(flipped=[(reads[3], 6)])
         self.assertGreater(access.read_access(waves, SUPPLY, edges(waves), CYCLES), 15e-9)
 

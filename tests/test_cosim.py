@@ -63,32 +63,136 @@ def seconds(value):
     return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
 
 
-def pwl_times(words):
-    """The breakpoint times of a PWL source's words, in seconds."""
-    points = " ".join(words).split("pwl(", 1)[1].replace(")", " ").split()
-    return [seconds(points[index]) for index in range(0, len(points), 2)]
+def stimulus(part):
+    """[(time, {control: level})] of a committed stimulus file, after checking its column line."""
+    lines = (ROOT / "benches" / gen_pattern.stimulus_name(part)).read_text().splitlines()
+    order = gen_pattern.INPUT_VECTORS["controls"]
+    assert lines[0].split()[1:] == order, lines[0]
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        rows.append((float(words[0]), {bit: int(word[0]) for bit, word in zip(order, words[1:], strict=True)}))
+    return rows
+
+
+def changes(rows, control):
+    """The times at which one control changes, and its levels after each."""
+    found, last = [], rows[0][1][control]
+    for time, levels in rows[1:]:
+        if levels[control] != last:
+            found.append((time, levels[control]))
+            last = levels[control]
+    return found
 
 
 LINES = gen_pattern.deck()
 ELEMENTS = elements(LINES)
 MODELS = models(LINES)
+MIDDLE = drive.EDGE / 2
 
 
 class Plan(unittest.TestCase):
     def test_leading_reset_cycle(self):
-        cycles = plan.cycles()
-        self.assertEqual(plan.RESET_CYCLES, 1)
-        self.assertEqual(cycles[0][0], "idle")
-        self.assertEqual(cycles[1], ("write", 0, drive.checkerboard(0)))
-        self.assertEqual(len(cycles), 1 + 4 * drive.WORDS + 1)
-        self.assertEqual([kind for kind, _, _ in cycles].count("write"), 2 * drive.WORDS)
+        for part, inverse in ((1, False), (2, True)):
+            cycles = plan.cycles(part)
+            self.assertEqual(plan.RESET_CYCLES, 1)
+            self.assertEqual(cycles[0][0], "idle")
+            self.assertEqual(cycles[1], ("write", 0, drive.checkerboard(0, inverse)))
+            self.assertEqual(cycles[1 + drive.WORDS], ("read", 0, drive.checkerboard(0, inverse)))
+            self.assertEqual(len(cycles), 1 + 2 * drive.WORDS + 1)
+            self.assertEqual([kind for kind, _, _ in cycles].count("write"), drive.WORDS)
+
+    def test_parts_complement_each_other(self):
+        self.assertEqual(plan.written(1, 0), 0x5555)
+        self.assertEqual(plan.written(2, 0), 0xAAAA)
+        for word in range(drive.WORDS):
+            self.assertEqual(plan.written(1, word) ^ plan.written(2, word), 0xFFFF)
+            self.assertEqual(plan.start_states(2)[word], plan.written(1, word))
+
+    def test_every_write_flips_every_cell(self):
+        for part in plan.PARTS:
+            for kind, word, data in plan.cycles(part):
+                if kind == "write":
+                    self.assertEqual(plan.start_states(part)[word] ^ data, 0xFFFF)
+
+    def test_every_read_moves_every_dout(self):
+        for part in plan.PARTS:
+            held = plan.start_dout(part)
+            for kind, _, data in plan.cycles(part):
+                if kind == "read":
+                    self.assertEqual(held ^ data, 0xFFFF)
+                    held = data
+
+    def test_unknown_part(self):
+        for part in (0, 3, "1"):
+            with self.assertRaises(ValueError):
+                plan.cycles(part)
+
+
+class Stimulus(unittest.TestCase):
+    def test_committed_files_are_current(self):
+        for part in plan.PARTS:
+            path = ROOT / "benches" / gen_pattern.stimulus_name(part)
+            self.assertEqual(path.read_text(), "\n".join(gen_pattern.stimulus(part)) + "\n")
+
+    def test_times_rise_strictly(self):
+        # d_source reads nothing from a file whose times repeat, and runs on at its first levels
+        for part in plan.PARTS:
+            times = [time for time, _ in stimulus(part)]
+            self.assertEqual(times[0], 0.0)
+            self.assertTrue(all(later > earlier for earlier, later in zip(times, times[1:])), part)
+
+    def test_clock_at_the_middle_of_the_source_edges(self):
+        rows = stimulus(1)
+        wanted = []
+        for index in range(len(plan.cycles(1))):
+            wanted += [(drive.edge(index) + MIDDLE, 1), (drive.edge(index) + drive.HIGH + MIDDLE, 0)]
+        found = changes(rows, "clk")
+        self.assertEqual(len(found), len(wanted))
+        for (time, level), (expected, wanted_level) in zip(found, wanted):
+            self.assertAlmostEqual(time, expected, delta=1e-15)
+            self.assertEqual(level, wanted_level)
+
+    def test_user_inputs_move_at_falling_edges(self):
+        rows = stimulus(1)
+        for control in ["rst_n", "ce", "we", *gen_pattern.ADDRESS, *gen_pattern.DATA]:
+            found = changes(rows, control)
+            self.assertTrue(found, control)
+            for time, _ in found:
+                phase = (time - drive.FIRST_EDGE - MIDDLE) % drive.PERIOD
+                self.assertAlmostEqual(phase, drive.HIGH, delta=1e-13, msg=control)
 
     def test_reset_released_between_first_edges(self):
-        times = pwl_times(ELEMENTS["vrst_n"])
-        levels = " ".join(ELEMENTS["vrst_n"]).split("pwl(", 1)[1].replace(")", " ").split()[1::2]
-        self.assertEqual(levels, ["0", "0", "{vdd}"])
-        self.assertGreater(times[1], drive.edge(0))
-        self.assertLess(times[2], drive.edge(1))
+        found = changes(stimulus(1), "rst_n")
+        self.assertEqual(len(found), 1)
+        self.assertEqual(found[0][1], 1)
+        self.assertGreater(found[0][0], drive.edge(0) + MIDDLE)
+        self.assertLess(found[0][0], drive.edge(1))
+
+    def test_user_commands_one_cycle_ahead(self):
+        # CE rises before the edge that registers the first write and falls before the last idle cycle's edge
+        found = changes(stimulus(1), "ce")
+        self.assertEqual([level for _, level in found], [1, 0])
+        self.assertAlmostEqual(found[0][0], drive.edge(1) + MIDDLE - (drive.PERIOD - drive.HIGH), delta=1e-13)
+        self.assertAlmostEqual(found[1][0], drive.edge(len(plan.cycles(1)) - 1) + MIDDLE - (drive.PERIOD - drive.HIGH), delta=1e-13)
+
+    def test_part_two_writes_the_complement(self):
+        first, second = stimulus(1), stimulus(2)
+        self.assertEqual([time for time, _ in first], [time for time, _ in second][:len(first)])
+        writes = [drive.edge(index) for index, cycle in enumerate(plan.cycles(1)) if cycle[0] == "write"]
+
+        def data(rows, when):
+            levels = [levels for time, levels in rows if time <= when][-1]
+            return sum(levels[f"din{bit}"] << bit for bit in range(drive.BITS))
+
+        for edge in writes:
+            self.assertEqual(data(first, edge) ^ data(second, edge), 0xFFFF)
+        self.assertEqual(data(first, writes[0]), 0x5555)
+
+    def test_test_and_resume_stay_low(self):
+        for part in plan.PARTS:
+            for _, levels in stimulus(part):
+                self.assertEqual((levels["test"], levels["resume"]), (0, 0))
 
 
 class Deck(unittest.TestCase):
@@ -97,6 +201,35 @@ class Deck(unittest.TestCase):
 
     def test_generated_note(self):
         self.assertIn("Generated by benches/gen_pattern.py", LINES[1])
+
+    def test_stimulus_chosen_by_part(self):
+        text = "\n".join(LINES)
+        block = re.search(r"^\.if \(part == 1\)\n(.*)\n\.elseif \(part == 2\)\n(.*)\n\.endif$", text, re.M)
+        self.assertIsNotNone(block)
+        for part, line in zip(plan.PARTS, block.groups()):
+            self.assertEqual(line, f'.model user_commands d_source input_file="$ROOT/benches/{gen_pattern.stimulus_name(part)}"')
+        self.assertNotIn(".else\n", text)
+        groups, model = brackets(ELEMENTS["auser"])
+        self.assertEqual(model, "user_commands")
+        self.assertEqual(groups, [[f"d_{bit}" for bit in gen_pattern.INPUT_VECTORS["controls"]]])
+
+    def test_start_follows_part(self):
+        ics = [line for line in LINES if line.startswith(".ic")]
+        self.assertEqual(len(ics), drive.WORDS * drive.BITS + 2 * drive.BITS)
+        # word 0 is written 0x5555 in part 1, so its bit 0 starts low there and high in part 2
+        self.assertIn(".ic v(xarray.xr0.xc0.q)={part == 1 ? 0 : vdd}", ics)
+        self.assertIn(".ic v(xarray.xr0.xc1.q)={part == 1 ? vdd : 0}", ics)
+        self.assertIn(".ic v(xarray.xr1.xc0.q)={part == 1 ? vdd : 0}", ics)
+        # DOUT starts at 0xAAAA in part 1, and its latch's inner node opposite
+        self.assertIn(".ic v(dout0)={part == 1 ? 0 : vdd}", ics)
+        self.assertIn(".ic v(xcore.xsense0.doutb)={part == 1 ? vdd : 0}", ics)
+        self.assertIn(".ic v(dout1)={part == 1 ? vdd : 0}", ics)
+
+    def test_truncation_error_control_of_the_core(self):
+        # Without xtrtol, ngspice runs the whole circuit at trtol=1 because of the XSPICE elements
+        control = LINES[LINES.index(".control"):]
+        self.assertLess(control.index("set xtrtol=7"), control.index("run"))
+        self.assertIn("rusage all", control)
 
     def test_delays_set_explicitly(self):
         kind, cosim = MODELS["kt_ctrl_cosim"]
@@ -116,13 +249,7 @@ class Deck(unittest.TestCase):
             self.assertGreaterEqual(delay, 1e-12)
         self.assertEqual(sense["rise_delay"], sense["fall_delay"])
         self.assertEqual(pins["t_rise"], pins["t_fall"])
-
-    def test_arrival_adds_up_to_t_arr(self):
-        _, cosim = MODELS["kt_ctrl_cosim"]
-        _, sense = MODELS["to_logic"]
-        _, pins = MODELS["to_pins"]
-        total = seconds(sense["rise_delay"]) + seconds(cosim["delay"]) + seconds(pins["t_rise"]) / 2 + gen_pattern.BUFFER_DELAY
-        self.assertAlmostEqual(total, 1.2e-9, delta=1e-13)
+        self.assertAlmostEqual(seconds(cosim["delay"]), gen_pattern.COSIM_DELAY, delta=1e-15)
 
     def test_bridges_wired(self):
         for name, model, inputs, outputs in (
@@ -131,34 +258,22 @@ class Deck(unittest.TestCase):
             groups, found = brackets(ELEMENTS[name])
             self.assertEqual(found, model)
             self.assertEqual(groups, [inputs, outputs])
-        groups, found = brackets(ELEMENTS["asense_controls"])
-        self.assertEqual(found, "to_logic")
-        self.assertEqual(groups[0][:2], ["clk", "rst_n"])
-        self.assertEqual(groups[0][-2:], ["0", "0"])
+
+    def test_only_dout_is_bridged(self):
+        bridges = [name for name, words in ELEMENTS.items() if name.startswith("a") and brackets(words)[1] == "to_logic"]
+        self.assertEqual(bridges, ["asense_dout"])
+        self.assertEqual(len([line for line in LINES if "adc_bridge" in line]), 1)
 
     def test_core_pins_come_from_buffers_only(self):
         for pin in drive.INPUTS:
             self.assertEqual(ELEMENTS[f"xb{pin}"], [pin, f"{pin}_source", "vdd", "0", "sg13g2_buf_2"])
             self.assertNotIn(f"v{pin}", ELEMENTS)
+            self.assertNotIn(f"vuser_{pin}", ELEMENTS)
         self.assertEqual(ELEMENTS["xbclk"], ["clk", "clk_source", "vdd", "0", "sg13g2_buf_4"])
 
-    def test_user_inputs_move_at_falling_edges(self):
-        for pin in drive.INPUTS:
-            times = pwl_times(ELEMENTS[f"vuser_{pin}"])[1:]
-            self.assertTrue(times, pin)
-            for start in times[::2]:
-                phase = (start - drive.FIRST_EDGE) % drive.PERIOD
-                self.assertAlmostEqual(phase, drive.HIGH, delta=1e-13, msg=pin)
-
-    def test_user_commands_one_cycle_ahead(self):
-        # CE rises before the edge that registers the first write and falls before the last idle cycle's edge
-        times = pwl_times(ELEMENTS["vuser_ce"])
-        self.assertAlmostEqual(times[1], drive.edge(1) - (drive.PERIOD - drive.HIGH), delta=1e-13)
-        self.assertAlmostEqual(times[3], drive.edge(len(plan.cycles()) - 1) - (drive.PERIOD - drive.HIGH), delta=1e-13)
-
-    def test_saved_nodes_for_the_waveform_plot(self):
+    def test_saved_nodes(self):
         saved = next(line for line in LINES if line.startswith(".save")).split()
-        for node in ("v(xarray.xr0.vt)", "v(xarray.xr0.xc0.q)", "v(rl0)", "v(clk)", "v(ce)", "v(dout0)", "v(wwl0)"):
+        for node in ("v(xarray.xr0.vt)", "v(xarray.xr0.xc0.q)", "v(xarray.xr1.xc0.q)", "v(rl0)", "v(clk)", "v(ce)", "v(dout0)", "v(wwl0)"):
             self.assertIn(node, saved)
 
 
@@ -243,15 +358,20 @@ class ControllerLog(unittest.TestCase):
         with self.assertRaises(wave.WaveError):
             self.check("Warning: mismatched XSPICE/co-simulator input counts: 41/42.\n")
 
+    def test_stimulus_not_read(self):
+        with self.assertRaises(wave.WaveError):
+            self.check("Instance: auser   Message:\nERROR **\n D_SOURCE: source.in file was not read successfully.\n")
+
     def test_missing_log(self):
         with self.assertRaises(wave.WaveError):
             self.check(None)
 
-    def run_post(self, text):
-        """pattern_post's main on the synthetic clean run, with the given run log."""
+    def run_post(self, text, part="1", waves=None):
+        """pattern_post's main on a synthetic clean run, with the given run log and part."""
+        waves = synthetic.pattern_run() if waves is None else waves
         with tempfile.TemporaryDirectory() as folder, \
-                mock.patch.object(post.wave, "read_raw", return_value=synthetic.pattern_run()), \
-                mock.patch.dict(os.environ, SIGNOFF_VDD=str(SUPPLY)), \
+                mock.patch.object(post.wave, "read_raw", return_value=waves), \
+                mock.patch.dict(os.environ, SIGNOFF_VDD=str(SUPPLY), SIGNOFF_PART=part), \
                 contextlib.redirect_stdout(io.StringIO()) as printed:
             (Path(folder) / "run.log").write_text(text)
             post.main(Path(folder))
@@ -260,27 +380,112 @@ class ControllerLog(unittest.TestCase):
     def test_post_on_a_clean_log(self):
         printed = self.run_post("Total analysis time (seconds) = 12.5\n")
         self.assertIn("errors = 0\n", printed)
-        self.assertIn("t_input_arrival_ns = 0.55\n", printed)
+        self.assertIn("t_arrival_ns = 0.55\n", printed)
+        self.assertIn("t_read_ns = 1\n", printed)
+        self.assertNotIn("t_input_arrival_ns", printed)
 
     def test_post_fails_on_a_bad_log(self):
         with self.assertRaises(wave.WaveError):
             self.run_post("d_cosim failed to load simulation binary x.so.\nTotal analysis time (seconds) = 12.5\n")
 
 
-class InputArrival(unittest.TestCase):
+class Parts(unittest.TestCase):
+    """The post judges the part that signoff ran, and fails a run that did the other part's work."""
+
+    LOG = "Total analysis time (seconds) = 12.5\n"
+
+    def test_part_two(self):
+        printed = ControllerLog.run_post(self, self.LOG, "2.0", synthetic.pattern_run(part=2))
+        self.assertIn("errors = 0\n", printed)
+
+    def test_part_two_deck_that_ran_part_one(self):
+        with self.assertRaises(wave.WaveError):
+            ControllerLog.run_post(self, self.LOG, "2", synthetic.pattern_run(part=1))
+
+    def test_part_one_deck_that_ran_part_two(self):
+        with self.assertRaises(wave.WaveError):
+            ControllerLog.run_post(self, self.LOG, "1", synthetic.pattern_run(part=2))
+
+    def test_reads_right_but_cells_never_flipped(self):
+        # The reads of part 2 come back right, but the cells started and ended as in part 1
+        with self.assertRaises(wave.WaveError):
+            ControllerLog.run_post(self, self.LOG, "2", synthetic.pattern_run(part=2, cells_from=1))
+
+    def test_reads_of_the_other_part_are_errors(self):
+        waves = synthetic.pattern_run(part=1)
+        rises = access.clock_edges(waves, SUPPLY, plan.cycles(2))
+        self.assertEqual(access.read_errors(waves, SUPPLY, rises, plan.cycles(2)), drive.WORDS * drive.BITS)
+
+    def test_unknown_or_missing_part(self):
+        for part in ("3", "1.5", "one"):
+            with self.assertRaises((wave.WaveError, ValueError)):
+                ControllerLog.run_post(self, self.LOG, part)
+        with mock.patch.dict(os.environ, SIGNOFF_VDD=str(SUPPLY)), self.assertRaises(KeyError):
+            os.environ.pop("SIGNOFF_PART", None)
+            post.main(Path("."))
+
+    def test_extracted_cell_names(self):
+        waves = {name.replace("xr0.xc0.q", "xr0_xc0_q").replace("xr1.xc0.q", "xr1_xc0_q"): values
+                 for name, values in synthetic.pattern_run().items()}
+        post.cells_flipped(waves, SUPPLY, 1)
+
+    def test_missing_cell(self):
+        waves = dict(synthetic.pattern_run())
+        del waves["v(xarray.xr1.xc0.q)"]
+        with self.assertRaises(wave.WaveError):
+            post.cells_flipped(waves, SUPPLY, 1)
+
+
+class FirstRead(unittest.TestCase):
+    """The DOUT latches start at the complement of the first word, so the first read is timed too."""
+
+    def test_first_read_timed(self):
+        reads = [index for index, cycle in enumerate(plan.cycles(1)) if cycle[0] == "read"]
+        waves = synthetic.pattern_run(late_reads=[(reads[0], 0.5e-9)])
+        rises = access.clock_edges(waves, SUPPLY, plan.cycles(1))
+        self.assertAlmostEqual(access.read_access(waves, SUPPLY, rises, plan.cycles(1), first=plan.start_dout(1)), 1.5e-9, delta=2e-12)
+        # without the starting word the first read is left out
+        self.assertAlmostEqual(access.read_access(waves, SUPPLY, rises, plan.cycles(1)), 1.0e-9, delta=2e-12)
+
+    def test_first_read_without_an_edge(self):
+        # DOUT that already holds the first word before its read makes no edge, which counts as the rest of the cycle
+        cycles = plan.cycles(1)
+        waves = {name: values.copy() for name, values in synthetic.pattern_run().items()}
+        first_read = next(index for index, cycle in enumerate(cycles) if cycle[0] == "read")
+        before = waves["time"] < drive.edge(first_read + 1)
+        for bit in range(0, drive.BITS, 2):
+            waves[f"v(dout{bit})"][before] = SUPPLY
+        rises = access.clock_edges(waves, SUPPLY, cycles)
+        self.assertGreater(access.read_access(waves, SUPPLY, rises, cycles, first=plan.start_dout(1)), 15e-9)
+
+
+class Arrival(unittest.TestCase):
     """The synthetic run moves its inputs 0.5 ns after the clock's 50% point, with 100 ps edges."""
 
     def arrival(self, waves):
-        return post.input_arrival(waves, SUPPLY, np.asarray(access.clock_edges(waves, SUPPLY, plan.cycles())))
+        return post.arrival(waves, SUPPLY, np.asarray(access.clock_edges(waves, SUPPLY, plan.cycles(1))))
 
     def test_known_arrival(self):
         self.assertAlmostEqual(self.arrival(synthetic.pattern_run()), 0.55e-9, delta=2e-12)
 
-    def test_latest_in_both_orders(self):
-        writes = [index for index, cycle in enumerate(plan.cycles()) if cycle[0] == "write"]
-        for cycle in (writes[0], writes[15]):
-            waves = synthetic.pattern_run(late_inputs=[(cycle, 0.5e-9)])
-            self.assertAlmostEqual(self.arrival(waves), 1.05e-9, delta=2e-12)
+    def test_latest_bit_of_a_cycle(self):
+        # CE and WE both rise in cycle 1, the first write; the later of the two counts, in either order
+        rises = np.asarray(access.clock_edges(synthetic.pattern_run(), SUPPLY, plan.cycles(1)))
+        for first, second in (("ce", "we"), ("we", "ce")):
+            waves = synthetic.pattern_run(late_pins=[(1, first, 0.3e-9), (1, second, 0.1e-9)])
+            found = post.arrivals(waves, SUPPLY, rises)
+            self.assertAlmostEqual(found[1], 0.85e-9, delta=2e-12)
+            self.assertAlmostEqual(found[2], 0.55e-9, delta=2e-12)
+            self.assertAlmostEqual(post.arrival(waves, SUPPLY, rises), 0.55e-9, delta=2e-12)
+
+    def test_earliest_cycle_in_both_orders(self):
+        # Every cycle's inputs come 0.5 ns late but one, which sets the figure wherever it is
+        moving = [index for index in range(1, len(plan.cycles(1)))]
+        for early in (moving[0], moving[-1]):
+            waves = synthetic.pattern_run(late_inputs=[(cycle, 0.5e-9) for cycle in moving if cycle != early])
+            self.assertAlmostEqual(self.arrival(waves), 0.55e-9, delta=2e-12)
+        waves = synthetic.pattern_run(late_inputs=[(cycle, 0.5e-9) for cycle in moving])
+        self.assertAlmostEqual(self.arrival(waves), 1.05e-9, delta=2e-12)
 
     def test_missing_pin(self):
         waves = dict(synthetic.pattern_run())

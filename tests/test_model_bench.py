@@ -15,7 +15,7 @@ import kt_wave as wave  # noqa: E402
 import model_bench as bench  # noqa: E402
 
 CASES = HERE / "cases"
-CYCLES = bench.reference_cycles()
+CYCLES = bench.model_cycles()
 SUPPLY = 1.2
 STEP = 10e-12
 
@@ -209,21 +209,105 @@ class Retention(unittest.TestCase):
     def test_levels(self):
         levels = bench.retention_levels()
         self.assertEqual(levels[0], 0.85)
-        self.assertAlmostEqual(levels[0] - levels[1], 0.01, delta=1e-9)
+        self.assertEqual(levels[1], 0.5)
+        self.assertAlmostEqual(levels[1] - levels[2], 0.005, delta=1e-9)
         self.assertLess(levels[-1], 0.1)
+        self.assertEqual(levels, sorted(levels, reverse=True))
 
     def test_curve_file(self):
-        current = bench.read_curve(CASES / "model_ncurve.txt")
-        self.assertEqual(len(current), 7)
-        self.assertEqual(bench.zero_crossings(current), 3)
+        # Three cells of a scratch run of the retention deck at fs_hot, VDDA 0.25 V, every eighth point.
+        sweep, currents = bench.read_curves(CASES / "model_ncurves.txt", 3)
+        self.assertEqual(currents.shape, (89, 3))
+        self.assertAlmostEqual(sweep[0], -0.05, delta=1e-9)
+        self.assertEqual([bench.zero_crossings(currents[:, cell]) for cell in range(3)], [1, 3, 3])
+
+    def test_curve_file_with_other_count(self):
+        with self.assertRaises(wave.WaveError):
+            bench.read_curves(CASES / "model_ncurves.txt", 2)
 
     def test_missing_curve(self):
         with self.assertRaises(wave.WaveError):
-            bench.read_curve(CASES / "model_no_such_curve.txt")
+            bench.read_curves(CASES / "model_no_such_curve.txt", 3)
 
     def test_garbled_curve(self):
         with self.assertRaises(wave.WaveError):
-            bench.read_curve(CASES / "model_testbench.log")
+            bench.read_curves(CASES / "model_testbench.log", 3)
+
+    def test_sweep_end(self):
+        sweep = np.linspace(-0.05, 0.45, 101)
+        bench.check_sweep_end(sweep, -sweep * (sweep - 0.12) * (sweep - 0.3))
+        with self.assertRaises(wave.WaveError):
+            bench.check_sweep_end(sweep, -sweep * (sweep - 0.12) * (sweep - 0.43))
+
+
+class RetentionRule(unittest.TestCase):
+    def test_factors(self):
+        # 1 - 0.999 ** (1 / 256) = 3.9e-6 of cells; the chi-square 5% point of 39 degrees is 25.70.
+        self.assertAlmostEqual(bench.cell_sigmas(), 4.470, delta=2e-3)
+        self.assertAlmostEqual(bench.sigma_factor(40), (39 / 25.695) ** 0.5, delta=2e-3)
+
+    def test_known_level(self):
+        samples = [0.25 + 0.02 * sign for sign in (-1, 1) * 20]
+        level, statistics = bench.retention_rule(samples)
+        sigma = 0.02 * (40 / 39) ** 0.5
+        self.assertAlmostEqual(statistics["mean"], 0.25, delta=1e-9)
+        self.assertAlmostEqual(statistics["sigma"], sigma, delta=1e-9)
+        self.assertAlmostEqual(level, 0.362, delta=1e-9)
+
+    def test_spread_scales(self):
+        narrow, _ = bench.retention_rule([0.25 + 0.01 * sign for sign in (-1, 1) * 20])
+        wide, _ = bench.retention_rule([0.25 + 0.02 * sign for sign in (-1, 1) * 20])
+        self.assertAlmostEqual(wide - 0.25, 2 * (narrow - 0.25), delta=2e-3)
+
+    def test_worst_sample_in_both_orders(self):
+        for outlier in (0, 39):
+            samples = [0.25 + 0.001 * (index % 3) for index in range(40)]
+            samples[outlier] = 0.40
+            level, statistics = bench.retention_rule(samples)
+            self.assertAlmostEqual(level, 0.40, delta=1e-9)
+            self.assertAlmostEqual(statistics["highest"], 0.40, delta=1e-9)
+
+    def test_rounds_up(self):
+        level, _ = bench.retention_rule([0.2501 + 0.001 * (index % 2) for index in range(40)])
+        self.assertAlmostEqual(level, 0.254, delta=1e-9)
+
+    def test_no_spread_fails(self):
+        with self.assertRaises(wave.WaveError):
+            bench.retention_rule([0.25] * 40)
+
+    def test_too_few_fails(self):
+        with self.assertRaises(wave.WaveError):
+            bench.retention_rule([0.25, 0.26, 0.27])
+
+    def test_nan_fails(self):
+        with self.assertRaises(wave.WaveError):
+            bench.retention_rule([0.25 + 0.001 * index for index in range(39)] + [float("nan")])
+
+
+class Header(unittest.TestCase):
+    PLAIN = "\n".join([
+        ".lib /kit/models/cornerMOSlv.lib mos_fs",
+        ".lib /kit/models/cornerMOShv.lib mos_fs",
+        ".lib /kit/models/cornerRES.lib res_typ",
+        ".lib /kit/models/cornerDIO.lib dio_tt",
+        ".option seed=1 method=gear klu",
+        ".temp 85",
+    ])
+
+    def test_mismatch_sections_and_seed(self):
+        lines = bench.mismatch_header(self.PLAIN, 7).splitlines()
+        self.assertEqual(lines[0], ".lib /kit/models/cornerMOSlv.lib mos_fs_mismatch")
+        self.assertEqual(lines[2], ".lib /kit/models/cornerRES.lib res_typ_mismatch")
+        self.assertEqual(lines[3], ".lib /kit/models/cornerDIO.lib dio_tt")
+        self.assertEqual(lines[4], ".option method=gear klu seed=7")
+
+    def test_no_mos_models(self):
+        with self.assertRaises(bench.BenchError):
+            bench.mismatch_header(".lib /kit/models/cornerRES.lib res_typ\n.option seed=1", 1)
+
+    def test_no_option_line(self):
+        with self.assertRaises(bench.BenchError):
+            bench.mismatch_header(".lib /kit/models/cornerMOSlv.lib mos_tt", 1)
 
 
 class Figures(unittest.TestCase):
@@ -263,14 +347,35 @@ def parameters(**changes):
 
 class ParameterFile(unittest.TestCase):
     def test_format(self):
-        text = bench.parameter_text("tt", parameters(T_READ_LOW=0.9), ["from a test"])
+        text = bench.parameter_text("tt", parameters(T_READ_LOW=0.9), ["from a test"], ["rule of the level"])
         lines = text.splitlines()
         self.assertTrue(lines[0].startswith("// Generated by benches/model_bench.py"))
         self.assertEqual(lines[1], "// from a test")
         self.assertEqual(lines[2], '.CORNER("tt"),')
         self.assertIn(".T_READ_LOW(0.9000),", lines)
-        self.assertEqual(lines[-1], ".V_RETAIN(0.400)")
-        self.assertEqual(len(lines), 2 + 1 + 15 + 1)
+        self.assertEqual(lines[-2:], ["// rule of the level", ".V_RETAIN(0.400)"])
+        self.assertEqual(len(lines), 2 + 1 + 15 + 2)
+
+    def test_committed_level(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "koktail_tt.svh"
+            path.write_text(bench.parameter_text("tt", parameters(V_RETAIN=0.352), ["from a test"], ["rule"]))
+            self.assertAlmostEqual(bench.committed_level(path), 0.352, delta=1e-9)
+            path.write_text(path.read_text().replace(".V_RETAIN", ".V_KEEP"))
+            with self.assertRaises(bench.BenchError):
+                bench.committed_level(path)
+            with self.assertRaises(bench.BenchError):
+                bench.committed_level(Path(folder) / "koktail_absent.svh")
+
+    def test_stale_level(self):
+        self.assertIsNone(bench.stale_level("tt", 0.240, 0.240))
+        for committed in (0.160, 0.300, None):
+            with self.subTest(committed=committed):
+                self.assertIn("0.240 V at tt", bench.stale_level("tt", 0.240, committed))
+
+    def test_committed_files_hold_a_level(self):
+        for corner in ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"):
+            self.assertGreater(bench.committed_level(bench.PARAMETERS / f"koktail_{corner}.svh"), 0.05)
 
     def test_missing_parameter(self):
         values = parameters()

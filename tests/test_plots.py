@@ -144,6 +144,18 @@ class RetentionRecord(unittest.TestCase):
         self.assertEqual(plots.first_failure(table["ff_hot"]), 0.3)
         self.assertEqual(plots.first_failure(table["fs_hot"]), 0.25)
 
+    def test_record_of_the_long_hold_bench(self):
+        text = (CASES / "plots_retention.txt").read_text()
+        self.assertIn("\nretention ", text)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "plots_retention.txt"
+            path.write_text(text.replace("\nretention ", "\nretention_hold "))
+            table = plots.retention_table(path)
+            self.assertEqual(dict(table["ff_hot"])[0.2], 9)
+            path.write_text(text.replace("\nretention ff_hot", "\nretention_hold ff_hot"))
+            with self.assertRaises(plots.RecordError):
+                plots.retention_table(path)
+
     def test_first_failure_in_both_orders(self):
         rows = [(0.4, 0), (0.3, 2), (0.2, 7)]
         self.assertEqual(plots.first_failure(rows), 0.3)

@@ -107,6 +107,32 @@ periphery now takes VDD, VDDA and VSS as its first ports (read_access, tt and ss
 **`rusage totaltime` prints nothing after a `write`.** The pattern bench's CPU time comes from
 `rusage time`, which prints the total analysis time.
 
+**The write time of a marginal cell depends on the step limit.** In the write-time walk at ss_cold,
+sample 2 (the slowest of 40), the cell written with a lone 1 in column 10 dwells for about 0.5 ns with
+Q at 0.64 V, at the trip point of PL/NL, after WWL (1.253 V) and VT (0.620 V) have settled. How soon it
+leaves depends on the integration, because Gear grows an unstable mode faster than it really grows once
+the step is a fair part of its time constant. The same cell took 1.58 ns with a 1 ns step limit,
+1.94 ns with 0.1 ns, 1.98 ns with 0.05 ns and 2.00 ns with 0.02 ns (scratch copies of the write_time
+deck). The 0.1 ns limit therefore stays in the write-time and whole-core decks, although abstol alone
+now carries sample 16 at sf_cold through the flip that used to stop it. A longer step could also let a
+cell that would not be written flip by itself, so the pattern keeps it too. Note that write_time reads
+about 60 ps (3%) fast at its slowest sample.
+
+**Quiet time was most of the slice benches' cost.** The retention hold was 1 ms, and 1007 of the 2267
+time points of the ss_cold run fell in it. The rows now hold 1 us, because whether the hold is static
+is shown by the N-curve rows of hold_margin, and the split and the hold current at the end of the hold
+agree to every printed digit with the 1 ms run at ss_cold and ff_hot (58.9 s to 35.0 s of analysis at
+ss_cold). The sweeps toward the retention limit keep the 1 ms hold (bench retention_hold), since there a
+cell that has lost its state moves slowly. read_mc now limits its step to 0.5 ns. 40 runs at ss_cold
+and 40 at ff_hot read every bit, reads moved by at most 0.4 ps and the read-line margins by 1.8 mV, and
+the time points fell by a fifth. row_periph went from a 10 ps to a 20 ps step limit (117.6 s to 70 s at
+ss_cold), with every printed time within 5.5 ps and every level within 0.6 mV. At 40 ps the phase
+generator's edges moved by 10 ps. Every generated deck now stops 0.5 ns after its last clock edge.
+
+**The write slice keeps its fifteen idle wordline drivers.** They are 360 of the 929 transistors of a
+write-time run, but they load the predecoded lines and the boosted rail, and only an ideal element could
+stand in for them.
+
 **Figures printed as `bench.figure = value` were not read.** signoff takes the bench from the
 configuration, so the post scripts print `figure = value`.
 
@@ -181,6 +207,15 @@ the last two, against 1.602 and 1.601 V in the first cut. The pattern's peak sit
 row_periph figure, so the row at the worst crossing is held on the pattern bench
 (signoff/koktail_crossings.toml).
 
+**The checkerboard hid the highest boost.** At ss, 1.32 V, -40 C with the MIM at wcs, a word of ones
+written over zeros boosted WWL to 1.5967 V, against 1.5797 V for the checkerboard over its inverse and
+1.5607 V for zeros over ones (bench boost_peak, extracted array, one write each). The pattern writes
+only checkerboards, so its peak read 17 mV low, and the margin to 1.6 V at that crossing is about
+3 mV. The short whole-core bench boost_peak writes ones over zeros at words 0, 1, 8 and 15, and holds
+the row crossing_boost_peak at ss and fs, 1.32 V, with the MIM at wcs (1.5965 and 1.596 V). The row
+pattern_boost_peak at the five corners still reads the checkerboard, and the crossings bound it. The
+junction of the drivers' n-well on VWL, which the drawn periphery adds, lowers the boost.
+
 ## Array layout
 
 The array is drawn by layout/kt_array.tcl. A cell is 3.56 x 2.26 um, odd rows are mirrored so that
@@ -224,8 +259,8 @@ and the header is now split at the line that starts with "Variables:".
 Measured at the core's pins in a tt run of the pattern deck with those sources, the arrival was 1.04 to
 1.05 ns after the core's CLK. The sources now switch 1.21 ns after CLK, which by the same offset puts
 the arrival at 1.20 to 1.21 ns at tt (not measured again on those benches). The pattern bench, which
-now takes its inputs from the controller, prints the latest arrival (pattern.t_input_arrival_ns,
-1.209 ns at tt, 1.19 to 1.25 ns over the five corners in CI).
+now takes its inputs from the controller, prints the latest arrival (pattern.t_arrival_ns, see
+Controller in the whole-core run).
 
 **Icarus read a concatenation as unknown.** `$isunknown({WE, A})` returned 1 in Icarus 13 with every
 bit known, so the model spoiled one access a run. The model tests each input on its own.
@@ -243,6 +278,24 @@ are drawn at 0.6 um, like its first two. The model bench at ff_hot then gives T_
 of 2.41 ns, and input_settle_margin reads -0.007 to 0.207 ns at the five corners (bench row_periph,
 schematic, on a patched copy).
 
+**The model kept data below the level that a mismatched cell needs.** V_RETAIN was the lowest VDDA
+at which the N-curve of one nominal cell stays bistable (0.14 to 0.25 V). Mismatch moves that level by
+about 15 mV rms at tt and 18 mV at fs_hot, and at fs_hot 40 mismatch samples lose bistability between
+0.215 and 0.285 V against 0.25 V for the nominal cell. The model bench now sweeps 40 copies of the cell
+with the kit's mismatch models (seed 1) in one ngspice run, takes each sample's lowest bistable VDDA in
+5 mV steps, and sets V_RETAIN to the mean plus 4.47 times the 95% upper bound of sigma, never below the
+worst sample. A cell beyond 4.47 sigma occurs in one macro of 1000 with 256 cells. The levels are
+0.240 V (tt and ss_cold), 0.245 V (ff_hot), 0.253 V (sf_cold) and 0.352 V (fs_hot). VDDA is moved with
+`alter` on its source, because `reset` after `alterparam` parses the kit's mismatch library again. The
+bench prints the level it derives beside the committed one and fails where they differ, except under
+`make model-params`, which writes them. The retention slice held both values at fs_hot with VDDA at
+0.402 V, 50 mV above the new level, in all 40 mismatch runs (runs/retention_level.txt).
+
+**The model's reference read ran longer than its figure needs.** It wrote both words before reading
+them, 7 cycles in all. States set by .ic and three reads give the same two timed reads (every DOUT bit
+rising, then falling) in 4 cycles, which halved the reference's analysis at tt (191 s to 96 s, read
+time 0.4343 to 0.4340 ns, extracted array).
+
 ## Controller in the whole-core run
 
 **vlnggen cannot carry a 42-bit input vector.** Its shim sets and reads port bits with a 32-bit shift,
@@ -251,13 +304,29 @@ and commands) and one output vector. vlnggen also lists ports smallest first and
 or the compiler fails, so `make cosim` empties build/cosim first, and requires the library and the
 port list of benches/cosim/ports.txt.
 
-**The controller made the pattern run 1.4 to 1.7 times slower.** On the same 9 cycles the deck with
-the controller took 401 s of analysis against 233 s with PWL sources, and the tt run of all 66 cycles
-took 3099 s alone, against 36 minutes for the PWL deck in the previous CI run. In the 9-cycle copy, one
-adc_bridge on the clock, with nothing behind it, added as many time points as the whole controller
-(1215 against 738 over the first 45 ns), and the DOUT bridges added none. A digital clock source for
-the controller was not tried. We kept the controller on the core's own CLK, so the run carries the
-clock the core sees.
+**ngspice ran the whole core at trtol = 1 because of the controller.** Any XSPICE element in a circuit
+makes ngspice lower trtol from 7 to 1 for every device ("Reducing trtol to 1 for xspice 'A' devices" in
+the log), so the pattern run with kt_ctrl took about twice the time points of the deck with PWL
+sources. The adc_bridge on the clock was not the cause. Part 1 at tt took 1683 s of analysis with the
+old drive (adc_bridge on a PWL clock) and 1698 s with the controller on a digital stimulus (23741 and
+23727 accepted time points, about 100,000 Newton iterations each). With `set xtrtol=7` in the control
+block the same part took 916 s (13118 accepted and 3449 rejected points, 55197 iterations). Every
+figure stayed within 4 ps and 0.5 mV, except the input margin, which follows the later arrival below.
+These runs are in build/work/pattern (extracted array, machine shared with other runs).
+
+**The controller now runs from a digital stimulus.** Its clock, reset and the user's commands come from
+one d_source whose file the generator writes (benches/pattern_part1.stim and pattern_part2.stim), and
+only DOUT, which the controller reads, passes an adc_bridge. The analog CLK still reaches the core from
+its PWL source through sg13g2_buf_4. d_source refuses a file whose times do not rise strictly, prints a
+message and runs on at the first line's levels, so the controller saw no clock in the first trial. The
+generator keeps the stimulus times in whole femtoseconds, and pattern_post fails on d_source's messages.
+
+**The digital clock moved the inputs' arrival.** The controller's clock switches at the 50% point of
+the CLK source, ahead of the core's CLK behind the clock buffer. With d_cosim's delay at 1.2 ns the
+last input reached the core 1.246 to 1.247 ns after the core's CLK at tt, ff_hot, ff 1.08 V 85 C and
+ss 1.32 V -40 C (5-cycle runs), since the clock buffer and the port buffers move together. The delay is
+now 1.165 ns, and the row pattern_input_arrival holds the arrival at 1.2 ns or later. The least seen in
+the whole parts was 1.2098 ns at sf_cold.
 
 ## Write-margin study
 
