@@ -18,7 +18,8 @@ import kt_wave as wave  # noqa: E402
 HOLD_RECORD = ROOT / "runs" / "hold_temperature.txt"
 RETENTION_RECORD = ROOT / "runs" / "retention_sweep.txt"
 LIMITS = ROOT / "signoff" / "koktail.limits.toml"
-PATTERN_RAW = ROOT / "build" / "signoff" / "koktail" / "spec" / "pattern" / "ss_cold" / "pattern.raw"
+# part 1 writes the checkerboard, so a 1 into row 0, bit 0
+PATTERN_RAW = ROOT / "build" / "signoff" / "koktail" / "spec" / "pattern" / "ss_cold_part_1.0" / "pattern.raw"
 
 HOLD_CORNERS = ("tt", "ff_hot")
 TEMPERATURES = (-40.0, 0.0, 27.0, 55.0, 85.0)

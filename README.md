@@ -139,9 +139,10 @@ make test
 ```
 
 `make pattern` netlists the leaf cells, draws the array with Magic and extracts it, compiles the
-controller for ngspice (`make cosim`), then simulates 66 cycles of the whole core with the controller
-driving it. The simulation took 3099 s of CPU at tt (pattern.cpu_s, run of `signoff sim` on this
-machine), so expect close to an hour before the verdict appears.
+controller for ngspice (`make cosim`), then simulates both parts of the pattern side by side at tt, each
+34 cycles of the whole core with the controller driving it. Part 1 writes and reads the checkerboard
+over its inverse, part 2 the inverse over the checkerboard. The two parts took 16.5 minutes of wall
+time on this machine with other simulations running (`make pattern`, 962 and 964 s of analysis).
 
 `make signoff` runs every row of signoff/koktail.toml, and `.ci/run` does what CI does (netlists,
 the drawn array, our own layout rules, tests, `signoff run` on every configuration in signoff/, and
@@ -150,8 +151,9 @@ wide-metal spacing rules on it, and `make layout-png` redraws doc/kt_array_layou
 for CI are make targets that record their output in runs/: `make write-time-sf` (the write-time walk
 with 40 mismatch runs at sf_cold), `make write-margin` (the cell's write-margin study) and
 `make crossings` (every block bench at the crossings of the ranges, and the whole pattern at three of
-them), `make hold-temperature` (hold current of both rails from -40 to 85 C) and `make retention-sweep`
-(retention errors against VDDA at ff_hot and fs_hot). `make model-params` runs the model bench at the
+them), `make hold-temperature` (hold current of both rails from -40 to 85 C), `make retention-sweep`
+(retention errors against VDDA at ff_hot and fs_hot) and `make retention-level` (40 mismatch runs at
+fs_hot with VDDA 50 mV above the model's retention level). `make model-params` runs the model bench at the
 five corners and copies the parameters it derives into model/params/, and `make plots` redraws the
 datasheet's plots from those records and from the pattern run at ss_cold that CI leaves in build/.
 
@@ -182,8 +184,10 @@ with `-I model/params` and `-g2012`, and VDD and VDDA as real variables in volts
 | doc/ | the datasheet with its plots and their script, design notes, the design review and the layout picture |
 
 Regular netlists and decks (cells/kt_row.spice, cells/kt_row_wired.spice, cells/kt_array.spice,
-netlist/*.spice and the decks of pattern, read_access, write_time, retention, hold_current, read_mc
-and array_row) are written by the scripts beside them and say so in their first lines. The leaf
+netlist/*.spice, the decks of pattern, boost_peak, read_access, write_time, retention, retention_hold,
+hold_current, array_hold, read_mc and array_row, and the controller's stimulus files
+benches/pattern_part1.stim and pattern_part2.stim) are written by the scripts beside them and say so in
+their first lines. The leaf
 schematics, kt_rowdec.spice, layout/kt_array.tcl and the block benches (cell_margin, row_periph,
 column_periph, hold_margin) have no generator and are edited directly. The files in model/params/ are
 written by the model bench (`make model-params`) and name the run that made them.

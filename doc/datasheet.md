@@ -227,9 +227,23 @@ Inputs must reach the core within T_ARR = 1.2 ns of the rising edge and stay unt
 falling edge. With inputs arriving at T_ARR, they settle through the predecoder at least 0.906 ns
 before the access opens at every corner, the least at ff_hot (bench row_periph, schematic, figure of
 the previous release's CI run on the same deck and netlists; row input_settle_margin passed in this
-one). DOUT is not valid between the
-opening of a read and T_READ after it, and it can dip while the output latch opens, as the waveform plot
-shows at ss_cold.
+one). The table below gives when
+the pins must be stable and when DOUT can be used, at each corner's own supply.
+
+| Corner | Inputs stable from CLK rising (ns) | Inputs held after CLK falling (ns) | DOUT valid from CLK rising of the read (ns) | DOUT valid until CLK rising of the next read plus (ns) |
+|---|---|---|---|---|
+| tt | 1.2 | 1.028 | 3.039 | 2.607 |
+| ss_cold | 1.2 | 1.374 | 3.852 | 3.064 |
+| ff_hot | 1.2 | 0.853 | 2.714 | 2.413 |
+| sf_cold | 1.2 | 1.159 | 3.312 | 2.696 |
+| fs_hot | 1.2 | 0.974 | 2.968 | 2.609 |
+
+DOUT is valid T_OPEN + T_READ after the rising edge that launches a read, and stays valid until the next
+read opens, T_OPEN after its rising edge. Between the opening of a read and T_READ after it DOUT is not
+valid, and a bit may dip even when its value does not change. When a read of a 1 follows a read of a 1,
+the output latch opens while the read line is still precharged, so DOUT falls for about 0.3 ns at
+ss_cold before RL discharges and DOUT returns high. The controller samples DOUT at the next rising edge,
+where it is valid. A consumer that uses DOUT between edges must wait for T_OPEN + T_READ.
 
 The write time under mismatch is 1.94 ns at worst (1.32 to 1.94 ns) over 40 runs at ss_cold (bench write_time,
 schematic slice; the specification allows 3 ns). The read on a two-column slice under mismatch takes at
