@@ -156,8 +156,9 @@ are not built yet, and their rows say so.
      - The controller runs compiled inside ngspice (Verilator through d_cosim). The tt pattern run was
        timed again on the extracted array with the controller, and the CPU table of the design notes
        counts every run of CI.
-     - The CPU table and CI wall time in doc/design_notes.md: the tt pattern run with the controller
-       took 3099 s of analysis alone and 4682 s in CI, and the whole CI run 101 minutes.
+     - The CPU table and CI wall time in doc/design_notes.md. The controller's cost turned out to be
+       ngspice's trtol of 1 for any circuit with an XSPICE element (R22): a pattern part at tt now takes
+       about 16 minutes of analysis in CI.
    * - R14
      - The model's reference read can leave DOUT without an edge, so the reference reads near zero
        and a correct model fails.

@@ -19,7 +19,7 @@ HOLD_RECORD = ROOT / "runs" / "hold_temperature.txt"
 RETENTION_RECORD = ROOT / "runs" / "retention_sweep.txt"
 LIMITS = ROOT / "signoff" / "koktail.limits.toml"
 # part 1 writes the checkerboard, so a 1 into row 0, bit 0
-PATTERN_RAW = ROOT / "build" / "signoff" / "koktail" / "spec" / "pattern" / "ss_cold_part_1.0" / "pattern.raw"
+PATTERN_RAW = ROOT / "build" / "signoff" / "koktail" / "spec" / "pattern" / "ss_cold_part_1" / "pattern.raw"
 
 HOLD_CORNERS = ("tt", "ff_hot")
 TEMPERATURES = (-40.0, 0.0, 27.0, 55.0, 85.0)

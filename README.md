@@ -35,85 +35,89 @@ The array is drawn (layout/kt_array.tcl, 2408 um2, doc/kt_array_layout.png) and 
 KLayout DRC, Magic's DRC and LVS (signoff/kt_array.toml). Benches that name kt_array simulate the
 extracted array (capacitance only) beside the periphery's schematics. The slices, the column slice and
 the block benches stay schematic, with the extracted wire loads as estimates. Every figure below comes
-from the CI run of `.ci/run` on a clean clone (`signoff run` on each configuration), unless a run is
-named.
+from one run of `.ci/run` on a clean clone of c35d153 with an empty HOME (`signoff run --release` on each
+configuration, 57 minutes of wall time), read from its run folders before any other sign-off ran there,
+unless another run is named.
 
 Rows of the specification (signoff/koktail.limits.toml), worst over the corners or mismatch runs named:
 
 | Row | Limit | Figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| pattern_tt | 0 bits wrong | 0 | tt | pattern | extracted array |
-| pattern | 0 bits wrong, extracted array | 0 | all five corners | pattern | extracted array |
+| pattern_tt | 0 bits wrong | 0 | tt, both parts | pattern | extracted array |
+| pattern | 0 bits wrong, extracted array | 0 | all five corners, both parts | pattern | extracted array |
 | read_access | at most 6 ns, extracted array | 0.796 ns | ss_cold | read_access | extracted array |
 | write_time_mc | at most 3 ns in 40 mismatch runs | 1.94 ns (1.32 to 1.94 ns) | ss_cold, 40 runs | write_time | schematic slice |
 | retention | 0 bits wrong after a hold at 0.85 V | 0 | all five corners | retention | schematic slice |
 | retention_mc | 0 bits wrong after a hold at 0.85 V, 40 mismatch runs | 0 | ff_hot, 40 runs | retention | schematic slice |
 | hold_current_tt | at most 150 nA | 17.7 nA | tt | hold_current | extracted array |
 | hold_current_ff | at most 4 uA | 1.51 uA | ff_hot | hold_current | extracted array |
-| model_read_access | within 15% | 1.13% (0.21 to 1.13%) | all five corners | model | model against the whole core, extracted array |
+| model_read_access | within 15% | 0.98% (0.21 to 0.98%) | all five corners | model | model against the whole core, extracted array |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | no corner (Icarus) | logic_bench | RTL with the model |
 | flow_setup_slack, flow_hold_slack, flow_route | no negative slack, no violation | 0.280 ns, 0.184 ns, 0 | slow and fast libraries, 5% derate | flow | routed controller |
 | retention_0v7 (stretch) | 0 bits wrong after a hold at 0.7 V | 0 | all five corners | retention | schematic slice |
 | hold_current_60na (stretch) | at most 60 nA | 17.7 nA | tt | hold_current | extracted array |
 
+The pattern runs in two parts at each corner. Part 1 starts from the inverse checkerboard and writes and
+reads the checkerboard, part 2 the inverse over the checkerboard, so every cell is written to both values
+and read at each. The retention rows hold VDDA at the retention level for 1 us, and the N-curve rows
+hold_static and hold_static_mc below show that the hold is static.
+
 Rows of our own (signoff/koktail.toml unless named), from the design review:
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| pattern_tail_order: TAIL above 90% before WWL below 90% | at least 0 ns | 0.484 ns (ff_hot) | five corners |
-| pattern_boost_peak: highest boosted WWL | at most 1.6 V | 1.560 V (fs_hot) | five corners |
-| pattern_bitline_after_wordline: WWL below 10% before WBL moves | at least 0 ns | 0.441 ns (ff_hot) | five corners |
-| pattern_address_after_wordline: WWL below 10% before the next address | at least 0 ns | 9.90 ns (ss_cold) | five corners |
-| pattern_input_margin: wordline opens after the last input edge | at least 0 ns | 1.209 ns (ff_hot) | five corners |
-| pattern_wordline_glitch: highest level on an unopened wordline | at most 0.2 V | 0.0719 V (ff_hot) | five corners |
-| input_settle_margin: inputs at T_ARR settled before the access opens (row_periph) | at least 0.3 ns | 0.906 ns (ff_hot) | five corners |
-| retention_supplies: VDDA at the retention read-back | 1.07 to 1.09 V | 1.08 V (tt) | five corners |
-| hold_static: N-curve margin of one cell at 0.85 V (hold_margin) | at least 0 mV | 366 mV (fs_hot) | five corners |
-| hold_static_mc: the same, 40 mismatch runs | at least 0 mV | 365 mV (ff_hot) | ss_cold and ff_hot |
+| pattern_tail_order: TAIL above 90% before WWL below 90% | at least 0 ns | 0.481 ns (ff_hot) | five corners, both parts |
+| pattern_boost_peak: highest boosted WWL | at most 1.6 V | 1.561 V (fs_hot) | five corners, both parts |
+| pattern_bitline_after_wordline: WWL below 10% before WBL moves | at least 0 ns | 0.440 ns (ff_hot) | five corners, both parts |
+| pattern_address_after_wordline: WWL below 10% before the next address | at least 0 ns | 9.86 ns (ss_cold) | five corners, both parts |
+| pattern_input_margin: wordline opens after the last input edge | at least 0 ns | 1.190 ns (ff_hot) | five corners, both parts |
+| pattern_input_arrival: the last input reaches the core T_ARR or later after its CLK | at least 1.2 ns | 1.2098 ns (sf_cold) | five corners, both parts |
+| pattern_wordline_glitch: highest level on an unopened wordline | at most 0.2 V | 0.0673 V (ff_hot) | five corners, both parts |
+| array_row_errors: a word and its inverse in one row of the drawn array | 0 bits | 0 | tt, ss_cold, ff_hot |
+| input_settle_margin: inputs at T_ARR settled before the access opens (row_periph) | at least 0.3 ns | 0.908 ns (ff_hot) | five corners |
+| retention_supplies: VDDA at the retention read-back | 1.07 to 1.09 V | 1.08 V | five corners |
 | read_mc_errors: lone 1 against the keeper, lone 0 under fifteen leaking 1s (read_mc) | 0 bits | 0 | ss_cold and ff_hot, 40 runs each |
 | read_mc_time: read time on that column slice | at most 6 ns | 0.963 ns (ss_cold; 0.276 at the fastest) | ss_cold and ff_hot, 40 runs each |
-| array_row_errors: a word and its inverse in one row of the drawn array | 0 bits | 0 | tt, ss_cold, ff_hot |
-| crossing_input_margin (signoff/koktail_crossings.toml) | at least 0.3 ns | 0.459 ns (sf_cold_hv) | ss and sf at 1.32 V, -40 C |
-| crossing_boost_peak (signoff/koktail_crossings.toml) | at most 1.6 V | 1.582 V (ss_cold_hv) | ss, 1.32 V, -40 C, MIM at wcs |
-| crossing_pattern (signoff/koktail_crossings.toml) | 0 bits | 0 | ss, 1.32 V, -40 C, MIM at wcs |
+| hold_static: N-curve margin of one cell at 0.85 V (hold_margin) | at least 0 mV | 366 mV (fs_hot) | five corners |
+| hold_static_mc: the same, 40 mismatch runs | at least 0 mV | 365 mV (ff_hot) | ss_cold and ff_hot |
+| crossing_input_margin (signoff/koktail_crossings.toml) | at least 0.3 ns | 0.461 ns (sf 1.32 V -40 C) | ss and sf at 1.32 V, -40 C |
+| crossing_boost_peak: ones written over zeros (boost_peak, signoff/koktail_crossings.toml) | at most 1.6 V | 1.5965 V (ss 1.32 V -40 C) | ss at -40 C and fs at 85 C, 1.32 V, MIM at wcs |
+| array_hold_tt, array_hold_ff: VDDA current of the drawn array alone (array_hold, signoff/kt_array.toml) | at most 150 nA and 4 uA | 17.7 nA and 1.51 uA | tt and ff_hot |
 
-The figures of hold_current, input_settle_margin, retention_supplies, hold_static, hold_static_mc,
-read_mc_time and array_row_errors are those of the previous release's CI run, since the run folders of
-this one were emptied by a later sign-off before they were read. Every one of those rows passed in
-this CI run. Their benches are unchanged since, except read_mc and array_row, whose inputs now arrive
-0.16 ns later, at T_ARR. `make hold-temperature` on this tree gave the same hold currents at tt and
-ff_hot (17.7 nA and 1.51 uA).
+The pattern, array_row, boost_peak and array_hold benches hold the extracted array (array_hold the
+array alone, the others beside the schematic periphery). The others run on schematics.
 
-The model's figure is the one that `make model-params` printed for the committed model/params/ (the
-same bench and netlists that CI runs; the run folders of the CI run were emptied by a later sign-off
-before this figure was read). The planted faults of signoff/koktail.toml were caught in CI: a delay
-line in kt_phase drawn too short (short_delay_line) opens the access before the inputs settle, fails
-input_settle_margin and moves the model's T_OPEN from 2.41 to 1.42 ns at ff_hot (model bench on a patched
-copy), and a self-test that compares each read one edge early (bist_early_compare) fails the logic
-bench.
+The model's V_RETAIN comes from 40 mismatch N-curves of one cell at each corner, extended to the worst
+of 256 cells (model/params/ says how). The model bench in CI derived 0.240 V (tt, ss_cold), 0.245 V
+(ff_hot), 0.253 V (sf_cold) and 0.352 V (fs_hot), equal to the committed levels. The planted faults of
+signoff/koktail.toml were caught: a delay line in kt_phase drawn too short (short_delay_line) opens the
+access before the inputs settle and fails input_settle_margin, and moves the model's T_OPEN from 2.41
+to 1.42 ns at ff_hot (model bench on a patched copy, previous release), and a self-test that compares
+each read one edge early (bist_early_compare) fails the logic bench.
 
-Two rows of signoff/kt_array.toml stand open with a reason that starts with 'tool:' (signoff/pending).
-array_row_errors is refused there because the periphery that drives the array has no layout, and the
-same row in signoff/koktail.toml stands in. rules_violations is refused because layout/rules.py reads
-the GDS and not the netlist, and `make rules` stands in (0 violations of LU.b and the wide-metal
-spacing rules). Both planted faults of that configuration are caught by LVS: a via left out between
-the VDDA column and one rail, and a cell schematic with a 10 um NR.
+signoff/kt_array.toml judges the drawn array alone. Its bench array_hold ties every wordline low and
+every WBL, RL and TAIL high with the kit's tie cells, and takes the VDDA current with all zeros and all
+ones. Both planted faults of that configuration are caught by LVS (a via left out between the VDDA
+column and one rail, and a cell schematic with a 10 um NR). The write through the real periphery runs in
+signoff/koktail.toml (array_row_errors). `make rules` runs in .ci/run and measures LU.b and the
+wide-metal spacing rules on the drawn array (0 violations).
 
-Records of runs too long for CI, in runs/: the write-time walk at sf_cold (`make write-time-sf`) ran 39
-of its 40 mismatch runs, 0.77 to 0.95 ns with every bit written, and the 40th stopped with "timestep
-too small"; it was made before the 0.1 ns step limit that cured that abort (doc/design_notes.md,
-Simulation), and was not repeated. `make crossings` ran every block bench at eight crossings and the
-whole pattern at three with no failure (doc/design_notes.md, Crossings). The whole macro draws
-38.5 nA (all zeros) in standby at tt and 2.80 uA (all ones) at ff_hot (VDD and VDDA, bench hold_current, extracted
-array). `make hold-temperature` (runs/hold_temperature.txt) gives the hold current of both rails from
--40 to 85 C at tt and ff, and `make retention-sweep` (runs/retention_sweep.txt) finds the first
-retention errors at 0.15 V (ff_hot) and 0.225 V (fs_hot) on the schematic slice.
+Records of runs too long for CI, in runs/: `make crossings-pattern` ran both parts of the pattern at
+ff 1.08 V 85 C, ss 1.32 V -40 C and fs 1.32 V 85 C with the MIM at wcs, on the tree of 775f3a2, and read
+back every bit (boost peak 1.580 V, input arrival at least 1.2109 ns). `make retention-level` held both
+values in all 40 mismatch runs at fs_hot with VDDA at 0.402 V, 50 mV above the model's level there
+(1 ms hold). The write-time walk at sf_cold (`make write-time-sf`) ran 39 of its 40 mismatch runs,
+0.77 to 0.95 ns with every bit written, and the 40th stopped with "timestep too small". It was made
+before the step limit and abstol that cured that abort (doc/design_notes.md, Simulation), and was not
+repeated. `make crossings` ran every block bench at eight crossings with no failure (doc/design_notes.md,
+Crossings). The whole macro draws 38.5 nA (all zeros) in standby at tt and 2.80 uA (all ones) at
+ff_hot (VDD and VDDA, bench hold_current, extracted array, CI). `make hold-temperature`
+(runs/hold_temperature.txt) gives the hold current of both rails from -40 to 85 C at tt and ff, and
+`make retention-sweep` (runs/retention_sweep.txt) finds the first retention errors at 0.15 V (ff_hot)
+and 0.225 V (fs_hot) on the nominal schematic slice.
 
-`signoff run --release` was run once on every configuration, on the tree of 2b577f1. koktail_crossings:
-SIGNOFF PASS. kt_array: SIGNOFF FAIL, because a release admits no open item and its two 'tool:' rows
-are open. koktail: SIGNOFF PASS (27 of 27 rows, both faults caught), run on the CI clone after CI.
-Its figures are the same as those quoted above, including the ones taken from the previous release's
-CI run.
+CI took 57 minutes of wall time, over the 55 minutes that it must stay within. doc/design_notes.md
+(CPU time of a CI run) gives the table and the attempts.
 
 The datasheet is doc/datasheet.md.
 

@@ -24,15 +24,15 @@ March C- self-test (kt_bist) with a pause for the retention test.
 | Clock | up to 50 MHz; read data one cycle after the command | |
 | Read access, RWL at 50% to DOUT valid | 0.796 ns at ss_cold (limit 6 ns) | read_access, extracted array |
 | Write time, WWL to Q at 90% | 1.94 ns, worst of 40 mismatch runs at ss_cold (limit 3 ns) | write_time, schematic slice |
-| Array hold current (VDDA) | 17.7 nA at tt, 1.51 uA at ff_hot (limits 150 nA and 4 uA) | hold_current, extracted array, `make hold-temperature` |
-| Standby current, both rails | 38.5 nA at tt, 2.80 uA at ff_hot | hold_current, extracted array, `make hold-temperature` |
-| Retention | both values kept at VDDA = 0.85 V and 0.7 V at every corner | retention, schematic slice |
+| Array hold current (VDDA) | 17.7 nA at tt, 1.51 uA at ff_hot (limits 150 nA and 4 uA) | hold_current, extracted array; array_hold, extracted array alone |
+| Standby current, both rails | 38.5 nA at tt, 2.80 uA at ff_hot | hold_current, extracted array |
+| Retention | both values kept at VDDA = 0.85 V and 0.7 V at every corner; data lost below 0.24 to 0.352 V (model) | retention, schematic slice; model bench |
 | Array area | 2408 um2, the drawn array alone (cell 3.56 x 2.26 um) | signoff/kt_array.toml, layout/kt_array.tcl |
 
 The source column names the bench whose run gave the figure, and the netlist it ran on. Every figure
-in this datasheet is from the CI run of `.ci/run` on a clean clone of the release's tree, unless
-another run is named. The current figures come from `make hold-temperature`, which runs the same
-hold_current bench as CI at the corner's own supply and temperature (runs/hold_temperature.txt).
+in this datasheet is from the run of `.ci/run` on a clean clone of c35d153, unless another run is
+named. The table against temperature comes from `make hold-temperature`, which runs the same
+hold_current bench as CI (runs/hold_temperature.txt), and gives the same figures at tt and ff_hot.
 
 ## Pins
 
@@ -113,26 +113,33 @@ Retention is an idle state with CE low:
 The specification's retention level is 0.85 V. Both data values survive a static hold at 0.85 V at
 every corner, and at 0.7 V (the stretch level), read back with VDD and VDDA at 1.08 V.
 
-| Corner | Errors after 1 ms at 0.85 V | At 0.7 V | Hold margin at 0.85 V (mV) | Lowest bistable VDDA (V) |
+| Corner | Errors after the hold at 0.85 V | At 0.7 V | Hold margin at 0.85 V (mV) | Model's V_RETAIN (V) |
 |---|---|---|---|---|
-| tt | 0 | 0 | 411 | 0.16 |
-| ss_cold | 0 | 0 | 423 | 0.16 |
-| ff_hot | 0 | 0 | 387 | 0.17 |
-| sf_cold | 0 | 0 | 392 | 0.14 |
-| fs_hot | 0 | 0 | 366 | 0.25 |
+| tt | 0 | 0 | 411 | 0.240 |
+| ss_cold | 0 | 0 | 423 | 0.240 |
+| ff_hot | 0 | 0 | 387 | 0.245 |
+| sf_cold | 0 | 0 | 392 | 0.253 |
+| fs_hot | 0 | 0 | 366 | 0.352 |
 
 The errors come from bench retention on a two-row schematic slice (32 cells, both values, read back
-with VDD and VDDA at 1.08 V), 40 mismatch runs at ff_hot among them. The hold margin is the distance
-from a stored value to the metastable point on the N-curve of one cell at 0.85 V (bench hold_margin,
-schematic, `signoff sim` of that bench at 0.85 V, unchanged since; CI's rows hold_static and
-hold_static_mc passed on it), a static figure that no hold time affects. The lowest bistable VDDA is the model's
-V_RETAIN, from the same N-curve stepped down in 10 mV (model bench, model/params). Below it the model
-turns every word into X.
+with VDD and VDDA at 1.08 V), 40 mismatch runs at ff_hot among them, with VDDA held at the level for
+1 us. The hold margin is the distance from a stored value to the metastable point on the N-curve of one
+cell at 0.85 V (bench hold_margin, schematic), a static figure that no hold time affects, and it stays
+above 364 mV in 40 mismatch runs at ss_cold and ff_hot.
 
-The retention sweep (`make retention-sweep`, runs/retention_sweep.txt, schematic slice, 1 ms hold)
-found the first errors at 0.15 V at ff_hot and at 0.225 V at fs_hot, each time one value lost in all 16
-cells that held it, and none from 0.85 V down to 0.175 V (ff_hot) and 0.25 V (fs_hot). That agrees
-with the N-curve levels above (0.17 and 0.25 V).
+V_RETAIN is the level below which the model turns every word into X. The model bench takes 40 mismatch
+N-curves of one cell at each corner and finds each sample's lowest bistable VDDA. V_RETAIN is their mean
+plus 4.47 times the 95% upper bound of their sigma, never below the worst sample, so that all 256 cells
+keep their data in 99.9% of macros. At fs_hot, where the samples spread from 0.215 to 0.285 V, that is
+0.352 V. A retention run of 40 mismatch samples at fs_hot with VDDA at 0.402 V, 50 mV above it, held
+both values in every cell (`make retention-level`, runs/retention_level.txt, schematic slice, 1 ms
+hold). The figures in this table are from CI.
+
+The retention sweep (`make retention-sweep`, runs/retention_sweep.txt, nominal schematic slice, 1 ms
+hold, previous release) found the first errors at 0.15 V at ff_hot and at 0.225 V at fs_hot, each time
+one value lost in all 16 cells that held it, and none from 0.85 V down to 0.175 V (ff_hot) and 0.25 V
+(fs_hot). Those are nominal cells, so they lie below the model's levels, which cover the worst of 256
+mismatched cells.
 
 ## Self-test
 
@@ -199,35 +206,38 @@ on the extracted array, for reads that follow a read of the opposite word.
 
 | Corner | Model (ns) | Whole core (ns) | Error (%) | Limit (%) |
 |---|---|---|---|---|
-| tt | 0.432 | 0.434 | 0.53 | 15 |
-| ss_cold | 0.788 | 0.797 | 1.13 | 15 |
+| tt | 0.432 | 0.434 | 0.45 | 15 |
+| ss_cold | 0.788 | 0.796 | 0.98 | 15 |
 | ff_hot | 0.301 | 0.302 | 0.21 | 15 |
-| sf_cold | 0.617 | 0.622 | 0.88 | 15 |
-| fs_hot | 0.359 | 0.360 | 0.36 | 15 |
+| sf_cold | 0.617 | 0.623 | 0.89 | 15 |
+| fs_hot | 0.359 | 0.360 | 0.35 | 15 |
 
-These come from `make model-params` on the committed netlists and benches (build/signoff/model_params),
-which CI repeats in its model bench at each corner.
+The parameters come from `make model-params` on the committed netlists and benches
+(build/signoff/model_params), and the comparison from CI's model bench, which derives them again at each
+corner.
 
-Whole-core figures (bench pattern, extracted array, with the controller running in the simulation):
+Whole-core figures (bench pattern, extracted array, with the controller running in the simulation),
+the worse of the two parts at each corner:
 
 | Corner | Bits wrong | Read, RWL to DOUT (ns) | Boosted WWL peak (V) | Inputs settled before the wordline opens (ns) | Tail back before WWL falls (ns) |
 |---|---|---|---|---|---|
-| tt | 0 | 0.430 | 1.418 | 1.384 | 0.532 |
-| ss_cold | 0 | 0.790 | 1.293 | 1.795 | 0.619 |
-| ff_hot | 0 | 0.299 | 1.540 | 1.209 | 0.484 |
-| sf_cold | 0 | 0.619 | 1.275 | 1.452 | 0.548 |
-| fs_hot | 0 | 0.357 | 1.560 | 1.396 | 0.528 |
+| tt | 0 | 0.431 | 1.418 | 1.384 | 0.528 |
+| ss_cold | 0 | 0.794 | 1.291 | 1.836 | 0.614 |
+| ff_hot | 0 | 0.300 | 1.541 | 1.190 | 0.481 |
+| sf_cold | 0 | 0.621 | 1.274 | 1.473 | 0.545 |
+| fs_hot | 0 | 0.357 | 1.561 | 1.384 | 0.525 |
 
-The controller's outputs reached the core's pins 1.19 to 1.25 ns after CLK over the five corners
-(pattern.t_input_arrival_ns; the delay is set for 1.2 ns at tt, and the port buffers are slower at the
-slow corners). At the crossing of ss, 1.32 V, -40 C with the MIM capacitor at its wcs value the pattern
-also reads back every bit, and the boosted wordline peaks at 1.582 V (signoff/koktail_crossings.toml).
+The controller's outputs reached the core's pins 1.2098 to 1.2125 ns after the core's CLK over the five
+corners (row pattern_input_arrival), since d_cosim's delay is set so that they arrive no earlier than
+T_ARR. The pattern writes only checkerboards. A word of ones written over zeros boosts the wordline
+higher, to 1.5965 V at ss, 1.32 V, -40 C and 1.596 V at fs, 1.32 V, 85 C with the MIM capacitor at its
+wcs value (bench boost_peak, signoff/koktail_crossings.toml). The whole pattern at those crossings and
+at ff, 1.08 V, 85 C reads back every bit (`make crossings-pattern`, runs/crossings-pattern.txt).
 
 Inputs must reach the core within T_ARR = 1.2 ns of the rising edge and stay until T_CLOSE after the
-falling edge. With inputs arriving at T_ARR, they settle through the predecoder at least 0.906 ns
-before the access opens at every corner, the least at ff_hot (bench row_periph, schematic, figure of
-the previous release's CI run on the same deck and netlists; row input_settle_margin passed in this
-one). The table below gives when
+falling edge. With inputs arriving at T_ARR, they settle through the predecoder at least 0.908 ns
+before the access opens at every corner, the least at ff_hot (bench row_periph, schematic), and 0.461 ns
+at sf, 1.32 V, -40 C. The table below gives when
 the pins must be stable and when DOUT can be used, at each corner's own supply.
 
 | Corner | Inputs stable from CLK rising (ns) | Inputs held after CLK falling (ns) | DOUT valid from CLK rising of the read (ns) | DOUT valid until CLK rising of the next read plus (ns) |
@@ -245,11 +255,11 @@ the output latch opens while the read line is still precharged, so DOUT falls fo
 ss_cold before RL discharges and DOUT returns high. The controller samples DOUT at the next rising edge,
 where it is valid. A consumer that uses DOUT between edges must wait for T_OPEN + T_READ.
 
-The write time under mismatch is 1.94 ns at worst (1.32 to 1.94 ns) over 40 runs at ss_cold (bench write_time,
-schematic slice; the specification allows 3 ns). The read on a two-column slice under mismatch takes at
-most 0.963 ns over 40 runs at ss_cold and ff_hot, with no bit wrong (bench read_mc, schematic, figure of the
-previous release's CI run, whose inputs arrived 0.16 ns earlier; rows read_mc_errors and read_mc_time
-passed in this one).
+The write time under mismatch is 1.94 ns at worst (1.32 to 1.94 ns) over 40 runs at ss_cold (bench
+write_time, schematic slice; the specification allows 3 ns). That figure reads about 60 ps fast with the
+bench's 0.1 ns step limit, since the slowest cell dwells at its trip point (doc/design_notes.md). The
+read on a two-column slice under mismatch takes at most 0.963 ns over 40 runs at ss_cold and ff_hot, with
+no bit wrong (bench read_mc, schematic).
 
 ### Standby current
 
@@ -282,9 +292,9 @@ ff and 85 C. At tt and 85 C, a condition that no limit names, the array draws 14
 
 ![Write and read at ss_cold](datasheet_waveforms.png)
 
-A write of a 1 into row 0 and the next read of that row at ss_cold, from a `signoff sim` run of the
-pattern bench at ss_cold on the extracted array (build/plots_work/pattern), which printed the same
-figures as CI's run at that corner (0 bits wrong, boost peak 1.29 V, read 0.79 ns). WWL rises boosted
+A write of a 1 into row 0 and the next read of that row at ss_cold, from part 1 of the pattern run at
+ss_cold in CI (extracted array, 0 bits wrong, boost peak 1.29 V, read 0.79 ns). DOUT0 starts low
+because the part sets every output latch to the complement of the first word that it reads. WWL rises boosted
 above VDD, TAIL falls and VT lifts, and Q flips. The read discharges RL and DOUT follows.
 
 ![Hold current against temperature](datasheet_hold_current.png)

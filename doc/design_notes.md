@@ -372,31 +372,37 @@ and NR is 0.5 um long only to hold written zeros low against the lifted VT.
 ## CPU time of a CI run
 
 Every run uses one ngspice thread. The table gives the analysis time that ngspice reported in each run
-of `.ci/run` on a clean clone of 2b577f1, on this machine with 8 cores, all busy. A second sign-off
-(`signoff run signoff/koktail_crossings.toml --release`, one pattern run) shared the machine with it
-for its last 75 minutes.
+of `.ci/run` on a clean clone of 13dc605, on this machine with 8 cores, all busy (the model bench's and
+the flow's minutes are their wall time). Before this release the same table came to 810 CPU-minutes, of
+which the five 66-cycle pattern runs took 393.
 
 | Runs | Count | Minutes each | CPU minutes |
 |---|---|---|---|
-| pattern, whole core with the controller, extracted array, 66 cycles | 5 | 74.7 to 82.7 | 393 |
-| pattern at ss, 1.32 V, -40 C (koktail_crossings) | 1 | 83.3 | 83 |
-| write_time_mc, write slice, 18 cycles | 40 | 3.8 | 150 |
-| retention and its stretch row, retention_mc, two-row slice | 50 | 1.4 | 69 |
-| model, block benches, Icarus and the whole-core reference | 5 | 8.4 to 8.9 | 43 |
-| read_mc, two-column slice | 80 | about 0.45 | about 36 |
-| array_row, both configurations | 6 | 2 to 4 | 20 |
-| read_access, hold_current, row_periph, hold_margin, and the planted faults' reruns of row_periph | 100 | up to 3.8 | 15 |
-| flow (OpenROAD, two threads) and logic_bench (Icarus) | 2 | 1.5 and 0.1 | 3 |
+| pattern part, whole core with the controller, extracted array, 34 cycles | 10 | 15.9 to 17.3 | 166 |
+| write_time_mc, write slice, 18 cycles | 40 | 2.3 to 3.3 | 104 |
+| model, block benches, 40 N-curves, Icarus and the whole-core reference | 5 | 8.1 to 8.8 | 42 |
+| read_mc, two-column slice | 80 | 0.29 to 0.38 | 27 |
+| retention, retention_0v7 and retention_mc, two-row slice | 50 | 0.46 to 0.64 | 26 |
+| row_periph and the short_delay_line fault's reruns | 10 | 1.1 to 1.25 | 12 |
+| array_row | 3 | 2.3 to 2.5 | 7 |
+| boost_peak and row_periph at the crossings (koktail_crossings) | 4 | 1.3 to 2.8 | 8 |
+| read_access, hold_current, array_hold | 5 | 0.2 to 1.8 | 5 |
+| hold_margin (DC), flow (OpenROAD, two threads) and logic_bench (Icarus) | 87 | | 2 |
 
-The model bench's minutes are those of `make model-params` (build/signoff/model_params), and read_mc's
-come from the CI run before this one, since the run folders of this CI run were emptied by a later
-sign-off before they were read. That is about 810 CPU-minutes of analysis against 665 minutes of user
-CPU that the whole run reported, so the analysis times of runs that share a core with others read high.
-The same tt pattern run took 3099 s alone (pattern.cpu_s, `signoff sim` with the machine half idle)
-and 4682 s in CI.
+That is about 400 CPU-minutes of analysis, against 407 minutes of user CPU that the whole run reported.
+Most of the cut from 665 minutes came from one solver setting. Any XSPICE element makes ngspice run the
+whole circuit at trtol = 1 (see Controller in the whole-core run), which doubled the time points of
+every pattern run. The cost of a time point did not move. Part 1 at tt took 70.9 ms an accepted time
+point (16.8 ms a Newton iteration) at trtol = 1 and 69.8 ms (16.6 ms) at 7, with half the points. One
+write_time sample at ss_cold took 136.7 s for 7214 accepted and 2180 rejected points and 32266
+iterations (18.9 ms a point), and its cost stays, since its step limit sets its figure (see Simulation).
 
-The whole `.ci/run` took 101 minutes of wall time, far over the 30-minute aim and under the 120 minutes
-that a CI run may take. The controller in the pattern runs costs most of the growth from 54 minutes
-(see Controller in the whole-core run). The write-time walk was shortened in the previous release,
-and the pattern runs, whose 66 cycles the specification's checkerboard and inverse need, set the wall
-time.
+| Attempt | Tree | Wall time | User CPU | What it tried |
+|---|---|---|---|---|
+| 1 | 13dc605 | 57 min 21 s | 407 min | pattern in two parts, controller on a digital stimulus at trtol = 7, shorter slice benches, the configurations one at a time on every core |
+| 2 | c35d153 | (running) | | array_row ahead of the short rows, so its three runs no longer end the spec alone, and koktail_crossings beside kt_array once koktail is done |
+
+In attempt 1 the spec of koktail.toml took 50.5 minutes and its planted faults 2.3, koktail_crossings
+2.9 and kt_array 0.7 minutes, and the build and the tests 0.9. All 8 cores were busy for the first
+47 minutes. After that, array_row's three runs (2.4 minutes) and the faults' reruns of row_periph ran
+with most of the cores idle.
