@@ -36,7 +36,7 @@ KLayout DRC, Magic's DRC and LVS (signoff/kt_array.toml). Benches that name kt_a
 extracted array (capacitance only) beside the periphery's schematics. The slices, the column slice and
 the block benches stay schematic, with the extracted wire loads as estimates. Every figure below comes
 from one run of `.ci/run` on a clean clone of c35d153 with an empty HOME (`signoff run --release` on each
-configuration, 57 minutes of wall time), read from its run folders before any other sign-off ran there,
+configuration, 54 minutes of wall time), read from its run folders before any other sign-off ran there,
 unless another run is named.
 
 Rows of the specification (signoff/koktail.limits.toml), worst over the corners or mismatch runs named:
@@ -116,8 +116,11 @@ ff_hot (VDD and VDDA, bench hold_current, extracted array, CI). `make hold-tempe
 `make retention-sweep` (runs/retention_sweep.txt) finds the first retention errors at 0.15 V (ff_hot)
 and 0.225 V (fs_hot) on the nominal schematic slice.
 
-CI took 57 minutes of wall time, over the 55 minutes that it must stay within. doc/design_notes.md
-(CPU time of a CI run) gives the table and the attempts.
+CI took 54 minutes 5 seconds of wall time and 396 minutes of user CPU on this 8-core machine, within
+the 55 minutes that it must stay within (the previous release took 101). doc/design_notes.md (CPU time of
+a CI run) gives the table. With nothing on signoff/pending, .ci/run signs off every configuration as a
+release (`signoff run --release`), and all three said SIGNOFF PASS: koktail (28 of 28 rows, 2 of 2
+faults), koktail_crossings (2 of 2 rows) and kt_array (DRC, LVS, extraction, 3 of 3 rows, 2 of 2 faults).
 
 The datasheet is doc/datasheet.md.
 
@@ -150,7 +153,8 @@ time on this machine with other simulations running (`make pattern`, 962 and 964
 
 `make signoff` runs every row of signoff/koktail.toml, and `.ci/run` does what CI does (netlists,
 the drawn array, our own layout rules, tests, `signoff run` on every configuration in signoff/, and
-the open list). `make layout` writes build/gds/kt_array.gds, `make rules` measures LU.b and the
+the open list). It runs koktail.toml first on every core, then the other configurations side by side,
+and while signoff/pending lists nothing it runs each one as a release (`--release`). `make layout` writes build/gds/kt_array.gds, `make rules` measures LU.b and the
 wide-metal spacing rules on it, and `make layout-png` redraws doc/kt_array_layout.png. Runs too long
 for CI are make targets that record their output in runs/: `make write-time-sf` (the write-time walk
 with 40 mismatch runs at sf_cold), `make write-margin` (the cell's write-margin study) and

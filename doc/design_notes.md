@@ -372,24 +372,28 @@ and NR is 0.5 um long only to hold written zeros low against the lifted VT.
 ## CPU time of a CI run
 
 Every run uses one ngspice thread. The table gives the analysis time that ngspice reported in each run
-of `.ci/run` on a clean clone of 13dc605, on this machine with 8 cores, all busy (the model bench's and
-the flow's minutes are their wall time). Before this release the same table came to 810 CPU-minutes, of
-which the five 66-cycle pattern runs took 393.
+of `.ci/run` on a clean clone of c35d153 with an empty HOME, on this machine with 8 cores, all busy (the
+model bench's minutes are the CPU time it printed, the flow's its wall time). Before this release the
+same table came to 810 CPU-minutes, of which the five 66-cycle pattern runs took 393.
 
 | Runs | Count | Minutes each | CPU minutes |
 |---|---|---|---|
-| pattern part, whole core with the controller, extracted array, 34 cycles | 10 | 15.9 to 17.3 | 166 |
-| write_time_mc, write slice, 18 cycles | 40 | 2.3 to 3.3 | 104 |
-| model, block benches, 40 N-curves, Icarus and the whole-core reference | 5 | 8.1 to 8.8 | 42 |
-| read_mc, two-column slice | 80 | 0.29 to 0.38 | 27 |
-| retention, retention_0v7 and retention_mc, two-row slice | 50 | 0.46 to 0.64 | 26 |
-| row_periph and the short_delay_line fault's reruns | 10 | 1.1 to 1.25 | 12 |
-| array_row | 3 | 2.3 to 2.5 | 7 |
-| boost_peak and row_periph at the crossings (koktail_crossings) | 4 | 1.3 to 2.8 | 8 |
+| pattern part, whole core with the controller, extracted array, 34 cycles | 10 | 15.6 to 17.0 | 162 |
+| write_time_mc, write slice, 18 cycles | 40 | 2.2 to 2.5 | 94 |
+| model, block benches, 40 N-curves, Icarus and the whole-core reference | 5 | 8.2 to 9.1 | 43 |
+| read_mc, two-column slice | 80 | 0.28 to 0.48 | 28 |
+| retention, retention_0v7 and retention_mc, two-row slice | 50 | 0.46 to 0.61 | 26 |
+| row_periph and the short_delay_line fault's reruns | 10 | 1.1 to 1.4 | 12 |
+| array_row | 3 | 2.5 to 2.6 | 8 |
+| boost_peak and row_periph at the crossings (koktail_crossings) | 4 | 1.2 to 2.7 | 8 |
 | read_access, hold_current, array_hold | 5 | 0.2 to 1.8 | 5 |
 | hold_margin (DC), flow (OpenROAD, two threads) and logic_bench (Icarus) | 87 | | 2 |
 
-That is about 400 CPU-minutes of analysis, against 407 minutes of user CPU that the whole run reported.
+That is about 390 CPU-minutes of analysis, against 396 minutes of user CPU that the whole run reported.
+The run took 54 minutes 5 seconds of wall time: 0.9 for the build and the tests, 50.3 for koktail.toml
+(its spec 47.9 and its planted faults 2.4) and 2.9 for koktail_crossings and kt_array side by side. All
+8 cores were busy for the first 47 minutes of koktail.toml.
+
 Most of the cut from 665 minutes came from one solver setting. Any XSPICE element makes ngspice run the
 whole circuit at trtol = 1 (see Controller in the whole-core run), which doubled the time points of
 every pattern run. The cost of a time point did not move. Part 1 at tt took 70.9 ms an accepted time
@@ -400,9 +404,10 @@ iterations (18.9 ms a point), and its cost stays, since its step limit sets its 
 | Attempt | Tree | Wall time | User CPU | What it tried |
 |---|---|---|---|---|
 | 1 | 13dc605 | 57 min 21 s | 407 min | pattern in two parts, controller on a digital stimulus at trtol = 7, shorter slice benches, the configurations one at a time on every core |
-| 2 | c35d153 | (running) | | array_row ahead of the short rows, so its three runs no longer end the spec alone, and koktail_crossings beside kt_array once koktail is done |
+| 2 | c35d153 | 54 min 5 s | 396 min | array_row ahead of the short rows, so that its three runs no longer end the spec alone, and koktail_crossings beside kt_array once koktail.toml is done |
 
-In attempt 1 the spec of koktail.toml took 50.5 minutes and its planted faults 2.3, koktail_crossings
-2.9 and kt_array 0.7 minutes, and the build and the tests 0.9. All 8 cores were busy for the first
-47 minutes. After that, array_row's three runs (2.4 minutes) and the faults' reruns of row_periph ran
-with most of the cores idle.
+In attempt 1 the spec of koktail.toml took 50.5 minutes and its faults 2.3, and koktail_crossings and
+kt_array ran one after the other (2.9 and 0.7 minutes). Its cores were all busy for 47 minutes, and then
+array_row's three runs (2.4 minutes) ran with the rest idle. Both attempts printed the same figures. The
+margin to 55 minutes is one minute, so the next release, which adds extraction to the whole-core runs,
+needs its own cuts.
