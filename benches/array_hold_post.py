@@ -4,14 +4,8 @@
 import os
 
 import gen_array_hold as plan
+import kt_access as access
 import kt_wave as wave
-
-
-def cell_voltage(waves, name, row, bit):
-    """Q of one cell, named as in the schematic or as in the flat extracted array (xr0_xc0_q)."""
-    node = plan.probe(name, row, bit)
-    flat = f"xarray_{name}.xr{row}_xc{bit}_q"
-    return wave.vector(waves, flat if f"v({flat})" in waves else node)
 
 
 def measure(waves, supply):
@@ -20,7 +14,8 @@ def measure(waves, supply):
     found = {}
     for name, value in plan.DATA.items():
         for row, bit in plan.PROBED:
-            level = wave.logic_level(wave.value_at(waves["time"], cell_voltage(waves, name, row, bit), plan.STOP), supply)
+            held = access.cell(waves, row, bit, f"xarray_{name}")
+            level = wave.logic_level(wave.value_at(waves["time"], held, plan.STOP), supply)
             if level != (value >> bit & 1):
                 raise wave.WaveError(f"{plan.probe(name, row, bit)} lost its {value >> bit & 1} during the hold")
         current = wave.mean_current(waves, f"vvdda_{name}", plan.SETTLE, plan.STOP)

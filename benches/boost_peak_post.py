@@ -9,18 +9,10 @@ import kt_drive as drive
 import kt_wave as wave
 
 
-def cell(waves, word, bit):
-    """Q of one cell, under its schematic name or the extracted array's."""
-    try:
-        return wave.vector(waves, f"xarray.xr{word}.xc{bit}.q")
-    except wave.WaveError:
-        return wave.vector(waves, f"xarray.xr{word}_xc{bit}_q")
-
-
 def written(waves, supply):
     """Fails unless bit 0 of every written word ends at the level written."""
     for word, data, _ in bench.WRITES:
-        level = wave.logic_level(float(cell(waves, word, 0)[-1]), supply)
+        level = wave.logic_level(float(access.cell(waves, word, 0)[-1]), supply)
         if level != data & 1:
             raise wave.WaveError(f"bit 0 of word {word} ends at {level}, {data & 1} was written")
 

@@ -110,6 +110,14 @@ def input_margin(waves, supply, rises, cycles):
     return least
 
 
+def cell(waves, word, bit, array="xarray"):
+    """Q of one cell, under its schematic name or the flat name of the extracted array (xr0_xc0_q)."""
+    try:
+        return wave.vector(waves, f"{array}.xr{word}.xc{bit}.q")
+    except wave.WaveError:
+        return wave.vector(waves, f"{array}.xr{word}_xc{bit}_q")
+
+
 def read_access(waves, supply, rises, cycles, bits=range(drive.BITS), wordlines="rwl", first=None):
     """The longest time from RWL at 50% to a DOUT that changes at 50%, over every read. The first read is
     timed only where first gives the word that DOUT holds before it."""

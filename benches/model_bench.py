@@ -304,14 +304,20 @@ def write_path(waves, supply, cycles):
     return slowest, close_time(waves, supply, rises, cycles, net="xcore.wwl")
 
 
-def zero_crossings(current):
-    """Sign changes of an N-curve; points at exactly zero take the sign before them."""
+def held_signs(current):
+    """Signs of an N-curve's points; a point at exactly zero takes the sign before it."""
     signs = np.sign(np.asarray(current, dtype=float))
-    if signs.size < 2 or not np.all(np.isfinite(current)):
-        raise wave.WaveError("an N-curve needs two or more finite points")
     for index in range(1, signs.size):
         if signs[index] == 0:
             signs[index] = signs[index - 1]
+    return signs
+
+
+def zero_crossings(current):
+    """Sign changes of an N-curve."""
+    if np.asarray(current).size < 2 or not np.all(np.isfinite(current)):
+        raise wave.WaveError("an N-curve needs two or more finite points")
+    signs = held_signs(current)
     signs = signs[signs != 0]
     return int(np.count_nonzero(signs[1:] != signs[:-1]))
 
@@ -336,10 +342,7 @@ def read_curves(path, count):
 
 def check_sweep_end(sweep, current):
     """The last zero of an N-curve must lie well inside the sweep, or a stored 1 may lie beyond it."""
-    signs = np.sign(np.asarray(current, dtype=float))
-    for index in range(1, signs.size):
-        if signs[index] == 0:
-            signs[index] = signs[index - 1]
+    signs = held_signs(current)
     changes = np.nonzero(signs[1:] * signs[:-1] < 0)[0]
     if changes.size and sweep[-1] - sweep[changes[-1]] < SWEEP_BEYOND / 3:
         raise wave.WaveError(f"an N-curve crosses zero near {sweep[changes[-1]]:.3f} V, too close to the end of its sweep")

@@ -42,20 +42,12 @@ def part_of(text):
         raise wave.WaveError(str(error)) from None
 
 
-def cell(waves, word, bit):
-    """Q of one cell, under its schematic name or the extracted array's."""
-    try:
-        return wave.vector(waves, f"xarray.xr{word}.xc{bit}.q")
-    except wave.WaveError:
-        return wave.vector(waves, f"xarray.xr{word}_xc{bit}_q")
-
-
 def cells_flipped(waves, supply, part):
     """Fails unless each watched cell starts at the complement of what the part writes and ends at it,
     so that a deck that ignored the part would not pass for the other one."""
     starts = plan.start_states(part)
     for word, bit in WATCHED:
-        values = cell(waves, word, bit)
+        values = access.cell(waves, word, bit)
         start, end = (wave.logic_level(float(value), supply) for value in (values[0], values[-1]))
         wanted = starts[word] >> bit & 1
         if (start, end) != (wanted, 1 - wanted):
