@@ -15,7 +15,12 @@ PYTHON_EXE ?= /opt/eda/bin/python
 
 all: netlists layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlists/kt_wldrv_fold.spice
+
+# The wordline driver with its devices at m={copies}, which the slices fold their left-out rows' drivers into
+# (netlist/gen_core.py).
+build/netlists/kt_wldrv_fold.spice: build/netlists/kt_wldrv.spice netlist/gen_fold.py
+	python3 netlist/gen_fold.py $< $@
 
 # xschem wants a ~/.xschem folder, and keeps its undo buffer in memory so that
 # several netlisting runs can start in the same second.
@@ -93,7 +98,7 @@ crossings: crossings-blocks crossings-read crossings-hold crossings-pattern
 
 crossings-blocks: netlists
 	$(CROSSING_RECORD)
-	-signoff sim benches/crossings.toml cell_margin row_periph column_periph --corner $(CROSSINGS) \
+	-signoff sim benches/crossings.toml cell_margin row_periph row_settle column_periph --corner $(CROSSINGS) \
 		-j $(JOBS) --out build/signoff/$@ 2>&1 | tee -a runs/$@.txt
 
 crossings-read: netlists

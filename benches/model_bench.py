@@ -53,6 +53,12 @@ def model_cycles():
             ("idle", ONES, 0xFFFF)]
 
 
+# The read-path bench and the whole-core reference write no cell, so their step may grow to 0.5 ns between
+# edges, as read_mc's does; the 0.1 ns limit of the other decks is for a written cell's flip. At tt the read
+# path's times moved by at most 1.9 ps against 0.1 ns, less than 0.1 ns moved them against 0.05 ns (4.5 ps).
+READ_STEP = 0.5e-9
+
+
 def read_cycles():
     """Reads of the read-path bench and the whole-core reference, on states set by .ic; the first is not timed."""
     return [("read", ZEROS, 0), ("read", ONES, 0xFFFF), ("read", ZEROS, 0), ("idle", ZEROS, 0)]
@@ -145,7 +151,7 @@ def read_deck(environment, supply, flat, raw="read.raw"):
     ]
     saved = ["clk", f"dout{COLUMN}", f"rwl{ZEROS}", f"rwl{ONES}"]
     return drive.deck(f"koktail model: read path at {supply:.2f} V", "model_bench.py", body, drive.stop_time(cycles),
-                      saved, raw, include=environment["SIGNOFF_HEADER"])
+                      saved, raw, include=environment["SIGNOFF_HEADER"], max_step=READ_STEP)
 
 
 def write_deck(environment, supply, raw="write.raw"):
@@ -174,7 +180,7 @@ def reference_deck(environment, flat):
     ]
     saved = ["clk", *(f"dout{bit}" for bit in range(drive.BITS)), f"rwl{ZEROS}", f"rwl{ONES}"]
     return drive.deck("koktail model: whole-core reference read", "model_bench.py", body, drive.stop_time(cycles),
-                      saved, "reference.raw", include=environment["SIGNOFF_HEADER"])
+                      saved, "reference.raw", include=environment["SIGNOFF_HEADER"], max_step=READ_STEP)
 
 
 def retention_levels():

@@ -3,7 +3,7 @@
 
 from pathlib import Path
 
-from gen_core import BITS, WORDS, bus, row_side
+from gen_core import BITS, FOLD, WORDS, fold_groups, folded_side
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -15,6 +15,10 @@ ROW_WIRE = {"WWL": 21.0, "RWL": 19.0, "VT": 19.0, "TAIL": 1.0}
 CELL_GATE = {"WWL": 0.5, "RWL": 0.19}
 # Column wire as extracted from the drawn array.
 COLUMN_WIRE = 12.0
+# The rows that the read mismatch bench reads (benches/gen_read_mc.py). The other rows' drivers are folded by the
+# predecoded lines they see, and the rows of a group share their group's wordlines and tail line, all held
+# idle: those lines are gates of the cells and the tail, and a folded driver holds them as its copies would.
+ADDRESSED = (0, 15)
 # Input load of one column's precharge, sense latch and write driver (column_periph, rounded up),
 # and the wire of the column controls across 16 columns.
 COLUMN_INPUT = {"PCHB": 0.47, "LAT": 1.2, "WEN": 0.93}
@@ -54,14 +58,26 @@ def short_row(name, columns):
     return [*lines, "", f".ends {name}", ""]
 
 
-def column_slice(name, row, columns):
-    """The core's periphery with the given columns of cells, one in each of the 16 rows."""
+def row_lines(addressed=ADDRESSED):
+    """{row: the row whose WWL, RWL and TAIL it is on}: its own where it is addressed, else its group's first row's."""
+    lines = {word: word for word in addressed}
+    for first, rows in fold_groups(set(addressed)).items():
+        lines |= {word: first for word in rows}
+    return lines
+
+
+def column_slice(name, row, columns, addressed=ADDRESSED):
+    """The core's periphery with the given columns of cells, one in each of the 16 rows; its benches address only
+    the rows in addressed."""
     dins = " ".join(f"DIN{bit}" for bit in columns)
     douts = " ".join(f"DOUT{bit}" for bit in columns)
     wbls = " ".join(f"WBL{bit}" for bit in columns)
     rls = " ".join(f"RL{bit}" for bit in columns)
-    lines = [f".subckt {name} CLK CE WE A0 A1 A2 A3 {dins} {douts} VDD VDDA VSS", "", *row_side(), "", "* rows"]
-    lines += [f"xr{word} {wbls} {rls} WWL{word} RWL{word} TAIL{word} VDD VDDA VSS {row}" for word in range(WORDS)]
+    side = folded_side(set(addressed), "the rows not addressed")
+    lines = [f".subckt {name} CLK CE WE A0 A1 A2 A3 {dins} {douts} VDD VDDA VSS", "", *side, "",
+             "* rows, each group of idle rows on its folded driver's lines"]
+    on = row_lines(addressed)
+    lines += [f"xr{word} {wbls} {rls} WWL{on[word]} RWL{on[word]} TAIL{on[word]} VDD VDDA VSS {row}" for word in range(WORDS)]
     lines += ["", "* columns"]
     for bit in columns:
         lines += [
@@ -81,8 +97,9 @@ def netlist():
     return [
         "* koktail column slice: the real periphery with two columns of sixteen cells",
         BANNER,
+        f"* Its benches address only rows {' and '.join(map(str, ADDRESSED))}.",
         "",
-        ".include ../cells/kt_rowdec.spice",
+        f".include {FOLD}",
         "",
         *short_row("koktail_row2", (0, 1)),
         *column_slice("koktail_column2", "koktail_row2", (0, 1)),

@@ -75,11 +75,15 @@ class LeafCells(unittest.TestCase):
                          ["r1 is not a kit device", "xn1 has as=0", "xp1 has m=2", "xu1 is not a kit device"])
 
 
+# Written by make netlists from a leaf's netlist (netlist/gen_fold.py), and tested in tests/test_fold.py
+BUILT = {"kt_wldrv_fold"}
+
+
 class Hierarchy(unittest.TestCase):
     """Above the leaves: only our own cells, kit devices and the kit's wire load, and no m= on our cells."""
 
     def test_files(self):
-        own = set(LEAVES) | {"kt_array"}
+        own = set(LEAVES) | {"kt_array"} | BUILT
         files = {path: subcircuits(ROOT / path) for path in ABOVE}
         for cells in files.values():
             own |= set(cells)

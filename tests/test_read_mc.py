@@ -176,7 +176,7 @@ class Generated(unittest.TestCase):
         path = HERE.parent / "netlist" / "koktail_columns.spice"
         self.assertEqual(path.read_text(), "\n".join(column.netlist()) + "\n")
         cells = netlists.subcircuits(path)
-        own = set(netlists.LEAVES) | {"kt_rowdec"} | set(cells)
+        own = set(netlists.LEAVES) | netlists.BUILT | set(cells)
         for name, (_, elements) in cells.items():
             for words in elements:
                 used = netlists.model(words)
