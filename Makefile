@@ -11,6 +11,8 @@ NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
 .PHONY: all netlists layout rules layout-png cosim pattern signoff test write-time-sf write-margin crossings crossings-blocks crossings-read crossings-hold crossings-pattern model-params retention-level hold-temperature retention-sweep plots clean
 JOBS ?= $(shell nproc)
+# The tree that a record in runs/ was made on, with -dirty where it held changes not yet committed.
+TREE = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(shell git diff --quiet HEAD -- 2>/dev/null || echo -dirty)
 PYTHON_EXE ?= /opt/eda/bin/python
 
 all: netlists layout
@@ -56,13 +58,13 @@ test: netlists cosim
 # Recorded runs, too long for CI. Each writes what signoff printed into runs/, failures too.
 write-time-sf: netlists
 	@mkdir -p runs
-	@echo "# Written by make write-time-sf: bench write_time, 40 mismatch runs at sf_cold, schematic" > runs/write_time_sf_cold.txt
+	@echo "# Written by make write-time-sf: bench write_time, 40 mismatch runs at sf_cold, schematic on the tree of $(TREE)" > runs/write_time_sf_cold.txt
 	signoff sim $(CONFIG) write_time --corner sf_cold --samples 40 -j $(JOBS) --out build/signoff/write_time_sf \
 		2>&1 | tee -a runs/write_time_sf_cold.txt
 
 write-margin: netlists
 	@mkdir -p runs
-	@echo "# Written by make write-margin: bench cell_margin at ss_cold, sf_cold and ff_hot, schematic" > runs/cell_margin.txt
+	@echo "# Written by make write-margin: bench cell_margin at ss_cold, sf_cold and ff_hot, schematic on the tree of $(TREE)" > runs/cell_margin.txt
 	signoff sim $(CONFIG) cell_margin --corner ss_cold,sf_cold,ff_hot -j $(JOBS) --out build/signoff/write_margin \
 		2>&1 | tee -a runs/cell_margin.txt
 	for corner in ss_cold sf_cold ff_hot; do \
@@ -92,7 +94,7 @@ layout-png: layout
 # after one that fails.
 CROSSINGS := ss_cold_hv,ff_hot_lv,sf_cold_hv,fs_hot_lv,ff_hot_capwcs,fs_hot_capwcs,ss_cold_capbcs,sf_cold_capbcs
 CROSSING_PATTERN := ff_hot_lv,ss_cold_hv,fs_hot_capwcs
-CROSSING_RECORD = @mkdir -p runs; echo "\# Written by make $@: benches/crossings.toml through signoff sim; the array is extracted where a bench names it" > runs/$@.txt
+CROSSING_RECORD = @mkdir -p runs; echo "\# Written by make $@: benches/crossings.toml through signoff sim; the array is extracted where a bench names it on the tree of $(TREE)" > runs/$@.txt
 
 crossings: crossings-blocks crossings-read crossings-hold crossings-pattern
 
@@ -144,14 +146,14 @@ SWEEP_NETLIST = cells=(build/plots_work/$(1)/spec/*/*/cells.spice); \
 
 hold-temperature: netlists layout
 	@mkdir -p runs
-	@echo "# Written by make hold-temperature: bench hold_current on the extracted array at tt (1.2 V) and ff_hot (1.32 V), temp $(HOLD_TEMPERATURES) C" > runs/hold_temperature.txt
+	@echo "# Written by make hold-temperature: bench hold_current on the extracted array at tt (1.2 V) and ff_hot (1.32 V), temp $(HOLD_TEMPERATURES) C on the tree of $(TREE)" > runs/hold_temperature.txt
 	-$(SWEEP_TIME) signoff sim $(CONFIG) hold_current --corner tt,ff_hot --at temp=$(HOLD_TEMPERATURES) \
 		-j $(JOBS) --out build/plots_work/hold_temperature 2>&1 | tee -a runs/hold_temperature.txt
 	$(call SWEEP_NETLIST,hold_temperature)
 
 retention-sweep: netlists
 	@mkdir -p runs
-	@echo "# Written by make retention-sweep: bench retention_hold (1 ms hold) on the schematic slice at ff_hot and fs_hot, vret $(RETENTION_LEVELS) V, vread 1.08 V" > runs/retention_sweep.txt
+	@echo "# Written by make retention-sweep: bench retention_hold (1 ms hold) on the schematic slice at ff_hot and fs_hot, vret $(RETENTION_LEVELS) V, vread 1.08 V on the tree of $(TREE)" > runs/retention_sweep.txt
 	-$(SWEEP_TIME) signoff sim $(CONFIG) retention_hold --corner ff_hot,fs_hot --samples 0 --at vret=$(RETENTION_LEVELS) --at vread=1.08 \
 		-j $(JOBS) --out build/plots_work/retention_sweep 2>&1 | tee -a runs/retention_sweep.txt
 	$(call SWEEP_NETLIST,retention_sweep)
@@ -164,7 +166,7 @@ RETAIN_HOLD = $(shell python3 -c 'print(f"{$(RETAIN_FS_HOT) + 0.05:.3f}")' 2>/de
 retention-level: netlists
 	@test -n "$(RETAIN_HOLD)" || { echo "retention-level: no V_RETAIN in model/params/koktail_fs_hot.svh" >&2; exit 1; }
 	@mkdir -p runs
-	@echo "# Written by make retention-level: bench retention_hold (1 ms hold) on the schematic slice at fs_hot, 40 mismatch runs, vret $(RETAIN_HOLD) V (V_RETAIN $(RETAIN_FS_HOT) V + 50 mV), vread 1.08 V" > runs/retention_level.txt
+	@echo "# Written by make retention-level: bench retention_hold (1 ms hold) on the schematic slice at fs_hot, 40 mismatch runs, vret $(RETAIN_HOLD) V (V_RETAIN $(RETAIN_FS_HOT) V + 50 mV), vread 1.08 V on the tree of $(TREE)" > runs/retention_level.txt
 	-$(SWEEP_TIME) signoff sim $(CONFIG) retention_hold --corner fs_hot --samples 40 --at vret=$(RETAIN_HOLD) --at vread=1.08 \
 		-j $(JOBS) --out $(RETAIN_OUT) 2>&1 | tee -a runs/retention_level.txt
 
