@@ -369,6 +369,82 @@ cancels its lower threshold. Its gate leakage also grows with its area, so 1 um 
 25 nA budget at tt, 5 um misses the 150 nA limit, and 10 um draws 3.4 uA at ff_hot. We keep the boost,
 and NR is 0.5 um long only to hold written zeros low against the lifted VT.
 
+## Cost of the benches against T_REF
+
+CI's CPU budget is counted in T_REF, the analysis time of the pattern's tt part 1 of f05ec6d in a run as
+busy as CI. `signoff sim signoff/koktail.toml pattern -j 8` in a clone of f05ec6d on this machine, with
+all eight cores busy with the pattern's parts, gave T_REF = 961.8 s (13147 accepted and 3446 rejected
+time points, 55540 Newton iterations, the counts of the earlier runs of that part). The release before
+took 396 minutes of user CPU here, 24.7 T_REF.
+
+Each change below was measured on one bench at one corner, before and after, with the run's analysis
+time, time points and Newton iterations (ngspice's rusage). Times of runs that shared the machine with
+different loads are given with the load; the counts do not depend on it.
+
+**The slices carried fifteen idle wordline drivers.** A slice keeps the drivers of the rows that it
+leaves out, since they load ACCR, ACCW, ASSIST, the predecoded lines and the boosted VWL. Drivers whose
+predecoded lines move alike in every bench of the slice carry the same currents, so
+netlist/gen_core.py now folds each such group into one kt_wldrv_fold with m = copies on every device
+(netlist/gen_fold.py writes it from kt_wldrv's netlist in make netlists; the kit passes m to the PSP
+device as its multiplier). The one-row write slice keeps driver 0 and folds the other fifteen into groups
+of 3, 3 and 9, the two-row retention slice folds fourteen into 2, 3, 3 and 6, and the two-column read
+slice, whose bench reads only rows 0 and 15, folds the drivers of the fourteen idle rows into seven, and
+the rows of a group share its wordlines and tail line, which are gates held idle. A folded group has one
+mismatch draw, and every other device of a mismatch run now draws other numbers from the same seed, so
+the samples of write_time_mc, retention_mc and read_mc are new draws of the same distributions.
+
+| Bench, corner | Before: s, accepted + rejected points, iterations | After | Figures before and after |
+|---|---|---|---|
+| write_time, ss_cold sample 2 (two runs side by side) | 129.1 s, 7111 + 2119, 31950 | 87.9 s, 7159 + 2109, 31880 | 1.9397 and 1.7210 ns (new draws) |
+| write_time, ss_cold without mismatch, 0.1 ns steps | 127.7 s, 7059 + 2107, 31580 | 89.5 s, 7089 + 2099, 31264 | 1.2651 and 1.2539 ns; VT lift 625.5 and 630.0 mV |
+| write_time, ss_cold without mismatch, 0.025 ns steps | 191.0 s, 14876 + 1063, 43828 | 124.0 s, 14868 + 1020, 43784 | 1.30818 and 1.30771 ns; VT lift 632.1 and 632.5 mV |
+| retention, ss_cold, vret 0.85 V (loaded machine) | 39.7 s, 916 + 366, 4879 | 32.3 s, 918 + 366, 4942 | 0 errors, split 850 mV, hold 25.33 pA, in both |
+| read_mc, ss_cold without mismatch (side by side) | 18.9 s | 15.3 s | 0.81506 and 0.81538 ns; read-line margin 484.6 and 484.3 mV |
+| read_mc, ss_cold samples 1 and 2 | 21.0 and 22.7 s, 908 + 331, 4656 (seven runs on the machine) | 16.1 and 16.8 s, 912 + 330, 4679 (four runs) | 0.899 to 0.963 and 0.805 to 0.812 ns (new draws) |
+| model, write path at 1.08, 1.2 and 1.32 V, tt | 18.8, 17.2, 17.3 s | 12.0, 11.6, 12.1 s | T_WRITE at 1.2 V 0.54582 and 0.54951 ns |
+
+Without mismatch the folded slices give the same figures: at 0.025 ns steps the write times agree within
+0.5 ps and the VT lift within 0.4 mV, and the 11 ps between them at 0.1 ns is the step limit's own error
+(the nominal write reads 43 ps fast at 0.1 ns against 0.025 ns), since the two netlists take different
+time points while the cell dwells at its trip point.
+
+**The input settle margin ran the whole of row_periph.** The row needs only cycles 0 and 2, in which
+every address bit moves once each way. row_periph's circuit and cycles are now benches/row_periph_circuit.sp,
+included by row_periph.sp (all its measures but the settle margin) and by row_settle.sp, which stops
+6 ns after the clock of cycle 2 (48 ns in place of 96 ns) and carries input_settle_margin,
+crossing_input_margin and so the reruns of the short_delay_line fault. At ss_cold: 70.2 s, 4984 + 143
+points, 13413 iterations before; 36.7 s, 2508 + 88, 6995 after; t_margin 1.2192 ns in both.
+
+**The model's read-only decks stepped at 0.1 ns.** The read-path bench and the whole-core reference write
+no cell, so their step may grow to 0.5 ns, as read_mc's does. At tt the read path at 1.2 V took 1267
+accepted points at 0.1 ns and 897 at 0.5 ns; T_OPEN moved from 2.6069 to 2.6088 ns and T_READ from
+0.43158 to 0.43182 ns, less than 0.1 ns moves them against 0.05 ns (2.6024 and 0.43229 ns). The whole
+model bench at tt took 428 s of CPU in place of 488 s (read path 92.5, 91.9 and 93.9 s to 84.0, 80.0 and
+82.4 s, reference 102.3 to 93.4 s, write path as above, N-curves 30 s), with the reference read 0.43395
+and 0.43417 ns and the model's error 0.45 and 0.50%.
+
+**Tried and not kept**, each on one bench at one corner:
+
+- The pattern with steps of up to 0.25 ns: part 1 at tt took 50057 iterations in place of 55540 (855 s
+  against 962 s beside other runs) with every figure within 1.2 ps and 0.1 mV, but part 1 at sf_cold
+  stopped at 88.8 ns with "timestep too small". The 0.1 ns limit stays.
+- abstol at 1 pA in place of 0.1 pA: the pattern's tt part 1 took 55049 iterations (1% fewer), and the
+  write-time walk at ss_cold (sample 2) stopped at 209.8 ns with "timestep too small" on the clock
+  buffer, the R16 abort. abstol stays at 0.1 pA.
+- chgtol at 10 fC (ngspice's default) in place of 1 fC: 38% fewer iterations in the pattern's tt part 1 (34461) and 37% in the
+  write-time sample (20209), but the tail order moved from 0.5277 to 0.5165 ns, the address margin from
+  10.1966 to 10.1657 ns, the boost peak from 1.41757 to 1.41945 V and the slowest write from 1.7210 to
+  1.6556 ns. The tighter chgtol is the truer one, and stays.
+- itl4 = 30 and maxord = 3 on the write-time sample: the same 31880 iterations; its rejected points are
+  truncation-error rejections.
+- The first read of the read-only decks dropped, with the DOUT latches set by .ic to the word that it
+  used to read: the model's read path at tt took 72 s in place of 97 s, but the read of ones took
+  0.42844 ns against 0.43158 ns after a read of zeros. A read after a long idle is 3 ps faster than one
+  right after another read, so the model bench, read_mc and array_row keep their first read.
+- The write-time walk with the clock's low phase cut to 5 and 3 ns (high phase 10 ns): 29997 and 29161
+  iterations in place of 31880, but the slowest write moved from 1.7210 to 1.5902 and 1.6161 ns. What
+  the boost and the tail recover in the low phase sets the next write, so the walk keeps 50 MHz.
+
 ## CPU time of a CI run
 
 Every run uses one ngspice thread. The table gives the analysis time that ngspice reported in each run
