@@ -238,9 +238,14 @@ are not built yet, and their rows say so.
      - serious
      - The pattern runs in two parts, the controller is driven by digital sources, the benches'
        transients were shortened and the cost of a time point was cut where a measured run showed no
-       loss (doc/design_notes.md, Simulation). .ci/run runs one configuration at a time on every core,
-       the longest first.
-     - The CPU table and wall time of the clean-clone CI run in doc/design_notes.md.
+       loss (doc/design_notes.md, Simulation). The slices fold the drivers of their idle rows, the
+       settle margin runs on the first three cycles of row_periph (row_settle), and the model's
+       read-only decks step up to 0.5 ns. CI's budget is counted in T_REF, the pattern's tt part 1 of
+       f05ec6d with all cores busy. The run takes 23.0 T_REF against the 18 aimed at; the pattern alone
+       takes 11, and the three attempts that did not reach 18 are recorded (doc/design_notes.md, Cost
+       of the benches against T_REF). .ci/run runs koktail.toml on every core, the longest runs first.
+     - The CPU table and wall time of the clean-clone CI run in doc/design_notes.md, with its ratio to
+       T_REF.
    * - R23
      - A listed, drawn koktail_core at the top of a whole-core deck would hide kt_array from the
        locked rows that name it, and those rows would give no value.

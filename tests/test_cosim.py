@@ -313,9 +313,12 @@ class Ports(unittest.TestCase):
         self.assertEqual([len(group) for group in groups], [42, 29])
 
 
-@unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")
 class LibraryCheck(unittest.TestCase):
-    """The deck's control lines stop the run, with an error and a non-zero status, where the library is missing."""
+    """The deck's control lines stop the run, with an error and a non-zero status, where the library is missing.
+    These cases need ngspice and fail without it."""
+
+    def setUp(self):
+        self.assertIsNotNone(shutil.which("ngspice"), "ngspice is not installed")
 
     def run_check(self, folder):
         lines = [line.replace("$ROOT", str(folder)) for line in gen_pattern.library_check()]

@@ -34,10 +34,11 @@ VDD by a MIM capacitor, since a single NMOS cannot pass a high enough 1 at the s
 The array is drawn (layout/kt_array.tcl, 2408 um2, doc/kt_array_layout.png) and clean in the kit's
 KLayout DRC, Magic's DRC and LVS (signoff/kt_array.toml). Benches that name kt_array simulate the
 extracted array (capacitance only) beside the periphery's schematics. The slices, the column slice and
-the block benches stay schematic, with the extracted wire loads as estimates. Every figure below comes
-from one run of `.ci/run` on a clean clone of c35d153 with an empty HOME (`signoff run --release` on each
-configuration, 54 minutes of wall time), read from its run folders before any other sign-off ran there,
-unless another run is named.
+the block benches stay schematic, with the extracted wire loads as estimates. The slices keep the
+wordline drivers of the rows that their benches leave idle, folded into groups of identical drivers
+(netlist/gen_core.py). Every figure below comes from one run of `.ci/run` on a clean clone of 61278f1
+with an empty HOME (`signoff run --release` on each configuration, 50 minutes of wall time), read from
+its run folders before any other sign-off ran there, unless another run is named.
 
 Rows of the specification (signoff/koktail.limits.toml), worst over the corners or mismatch runs named:
 
@@ -46,12 +47,12 @@ Rows of the specification (signoff/koktail.limits.toml), worst over the corners 
 | pattern_tt | 0 bits wrong | 0 | tt, both parts | pattern | extracted array |
 | pattern | 0 bits wrong, extracted array | 0 | all five corners, both parts | pattern | extracted array |
 | read_access | at most 6 ns, extracted array | 0.796 ns | ss_cold | read_access | extracted array |
-| write_time_mc | at most 3 ns in 40 mismatch runs | 1.94 ns (1.32 to 1.94 ns) | ss_cold, 40 runs | write_time | schematic slice |
+| write_time_mc | at most 3 ns in 40 mismatch runs | 1.83 ns (1.34 to 1.83 ns) | ss_cold, 40 runs | write_time | schematic slice |
 | retention | 0 bits wrong after a hold at 0.85 V | 0 | all five corners | retention | schematic slice |
 | retention_mc | 0 bits wrong after a hold at 0.85 V, 40 mismatch runs | 0 | ff_hot, 40 runs | retention | schematic slice |
 | hold_current_tt | at most 150 nA | 17.7 nA | tt | hold_current | extracted array |
 | hold_current_ff | at most 4 uA | 1.51 uA | ff_hot | hold_current | extracted array |
-| model_read_access | within 15% | 0.98% (0.21 to 0.98%) | all five corners | model | model against the whole core, extracted array |
+| model_read_access | within 15% | 0.98% (0.36 to 0.98%) | all five corners | model | model against the whole core, extracted array |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | no corner (Icarus) | logic_bench | RTL with the model |
 | flow_setup_slack, flow_hold_slack, flow_route | no negative slack, no violation | 0.280 ns, 0.184 ns, 0 | slow and fast libraries, 5% derate | flow | routed controller |
 | retention_0v7 (stretch) | 0 bits wrong after a hold at 0.7 V | 0 | all five corners | retention | schematic slice |
@@ -74,10 +75,10 @@ Rows of our own (signoff/koktail.toml unless named), from the design review:
 | pattern_input_arrival: the last input reaches the core T_ARR or later after its CLK | at least 1.2 ns | 1.2098 ns (sf_cold) | five corners, both parts |
 | pattern_wordline_glitch: highest level on an unopened wordline | at most 0.2 V | 0.0673 V (ff_hot) | five corners, both parts |
 | array_row_errors: a word and its inverse in one row of the drawn array | 0 bits | 0 | tt, ss_cold, ff_hot |
-| input_settle_margin: inputs at T_ARR settled before the access opens (row_periph) | at least 0.3 ns | 0.908 ns (ff_hot) | five corners |
+| input_settle_margin: inputs at T_ARR settled before the access opens (row_settle) | at least 0.3 ns | 0.908 ns (ff_hot) | five corners |
 | retention_supplies: VDDA at the retention read-back | 1.07 to 1.09 V | 1.08 V | five corners |
 | read_mc_errors: lone 1 against the keeper, lone 0 under fifteen leaking 1s (read_mc) | 0 bits | 0 | ss_cold and ff_hot, 40 runs each |
-| read_mc_time: read time on that column slice | at most 6 ns | 0.963 ns (ss_cold; 0.276 at the fastest) | ss_cold and ff_hot, 40 runs each |
+| read_mc_time: read time on that column slice | at most 6 ns | 0.990 ns (ss_cold; 0.270 at the fastest) | ss_cold and ff_hot, 40 runs each |
 | hold_static: N-curve margin of one cell at 0.85 V (hold_margin) | at least 0 mV | 366 mV (fs_hot) | five corners |
 | hold_static_mc: the same, 40 mismatch runs | at least 0 mV | 365 mV (ff_hot) | ss_cold and ff_hot |
 | crossing_input_margin (signoff/koktail_crossings.toml) | at least 0.3 ns | 0.461 ns (sf 1.32 V -40 C) | ss and sf at 1.32 V, -40 C |
@@ -91,9 +92,10 @@ The model's V_RETAIN comes from 40 mismatch N-curves of one cell at each corner,
 of 256 cells (model/params/ says how). The model bench in CI derived 0.240 V (tt, ss_cold), 0.245 V
 (ff_hot), 0.253 V (sf_cold) and 0.352 V (fs_hot), equal to the committed levels. The planted faults of
 signoff/koktail.toml were caught: a delay line in kt_phase drawn too short (short_delay_line) opens the
-access before the inputs settle and fails input_settle_margin, and moves the model's T_OPEN from 2.41
-to 1.42 ns at ff_hot (model bench on a patched copy, previous release), and a self-test that compares
-each read one edge early (bist_early_compare) fails the logic bench.
+access before the inputs settle and fails input_settle_margin, and moves the model's T_OPEN at ff_hot
+from 2.413 to 1.451 ns (`signoff sim` of the model bench at ff_hot on a copy of 0b09a95 with the patch
+applied, against CI), and a self-test that compares each read one edge early (bist_early_compare) fails
+the logic bench.
 
 signoff/kt_array.toml judges the drawn array alone. Its bench array_hold ties every wordline low and
 every WBL, RL and TAIL high with the kit's tie cells, and takes the VDDA current with all zeros and all
@@ -106,21 +108,26 @@ Records of runs too long for CI, in runs/: `make crossings-pattern` ran both par
 ff 1.08 V 85 C, ss 1.32 V -40 C and fs 1.32 V 85 C with the MIM at wcs, on the tree of 775f3a2, and read
 back every bit (boost peak 1.580 V, input arrival at least 1.2109 ns). `make retention-level` held both
 values in all 40 mismatch runs at fs_hot with VDDA at 0.402 V, 50 mV above the model's level there
-(1 ms hold). The write-time walk at sf_cold (`make write-time-sf`) ran 39 of its 40 mismatch runs,
-0.77 to 0.95 ns with every bit written, and the 40th stopped with "timestep too small". It was made
-before the step limit and abstol that cured that abort (doc/design_notes.md, Simulation), and was not
-repeated. `make crossings` ran every block bench at eight crossings with no failure (doc/design_notes.md,
+(1 ms hold), on the tree of 775f3a2, whose retention slice still had its sixteen drivers. The write-time
+walk at sf_cold (`make write-time-sf`, committed with e782904) ran 39 of its 40 mismatch runs, 0.77 to
+0.95 ns with every bit written, and the 40th stopped with "timestep too small". It was made before the
+step limit and abstol that cured that abort (doc/design_notes.md, Simulation), and was not repeated. `make crossings` ran every block bench at eight crossings with no failure (doc/design_notes.md,
 Crossings). The whole macro draws 38.5 nA (all zeros) in standby at tt and 2.80 uA (all ones) at
 ff_hot (VDD and VDDA, bench hold_current, extracted array, CI). `make hold-temperature`
 (runs/hold_temperature.txt) gives the hold current of both rails from -40 to 85 C at tt and ff, and
-`make retention-sweep` (runs/retention_sweep.txt) finds the first retention errors at 0.15 V (ff_hot)
-and 0.225 V (fs_hot) on the nominal schematic slice.
+`make retention-sweep` (runs/retention_sweep.txt, on the tree of 0b09a95 with the folded slice) finds
+the first retention errors at 0.15 V (ff_hot) and 0.225 V (fs_hot) on the nominal schematic slice, every
+figure as in the record of 2b577f1.
 
-CI took 54 minutes 5 seconds of wall time and 396 minutes of user CPU on this 8-core machine, within
-the 55 minutes that it must stay within (the previous release took 101). doc/design_notes.md (CPU time of
-a CI run) gives the table. With nothing on signoff/pending, .ci/run signs off every configuration as a
-release (`signoff run --release`), and all three said SIGNOFF PASS: koktail (28 of 28 rows, 2 of 2
-faults), koktail_crossings (2 of 2 rows) and kt_array (DRC, LVS, extraction, 3 of 3 rows, 2 of 2 faults).
+CI took 50 minutes 6 seconds of wall time and 369 minutes (22122.7 s) of user CPU on this 8-core
+machine. CI's budget is counted in T_REF, the analysis time of the pattern's tt part 1 of f05ec6d with
+all eight cores busy (`signoff sim signoff/koktail.toml pattern -j 8` in a clone of f05ec6d), which was
+961.8 s here. The run took 23.0 T_REF, against 24.7 for the release before, and misses the budget of
+18 T_REF: the ten pattern parts alone take 11 T_REF, and doc/design_notes.md (Cost of the benches
+against T_REF, and CPU time of a CI run) gives the three attempts, the cuts measured bench by bench and
+the table. With nothing on signoff/pending, .ci/run signs off every configuration as a release (`signoff
+run --release`), and all three said SIGNOFF PASS: koktail (28 of 28 rows, 2 of 2 faults),
+koktail_crossings (2 of 2 rows) and kt_array (DRC, LVS, extraction, 3 of 3 rows, 2 of 2 faults).
 
 The datasheet is doc/datasheet.md.
 
@@ -181,7 +188,7 @@ with `-I model/params` and `-g2012`, and VDD and VDDA as real variables in volts
 |---|---|
 | cells/ | leaf cells as xschem schematics, and the SPICE above them (row, array, row decoder) |
 | layout/ | the Magic script that draws kt_array, our own rule script, and the script of the layout picture |
-| netlist/ | the core (periphery and array), and slices of it for the mismatch and retention benches |
+| netlist/ | the core (periphery and array), slices of it for the mismatch and retention benches, and the scripts that write them and the folded driver |
 | model/ | the timed SystemVerilog model of the core, and its parameters at the five corners (model/params/) |
 | rtl/ | the controller kt_ctrl and its March C- self-test kt_bist |
 | flow/ | the OpenROAD flow set-up and script for the controller |
@@ -195,7 +202,9 @@ Regular netlists and decks (cells/kt_row.spice, cells/kt_row_wired.spice, cells/
 netlist/*.spice, the decks of pattern, boost_peak, read_access, write_time, retention, retention_hold,
 hold_current, array_hold, read_mc and array_row, and the controller's stimulus files
 benches/pattern_part1.stim and pattern_part2.stim) are written by the scripts beside them and say so in
-their first lines. The leaf
-schematics, kt_rowdec.spice, layout/kt_array.tcl and the block benches (cell_margin, row_periph,
-column_periph, hold_margin) have no generator and are edited directly. The files in model/params/ are
+their first lines. `make netlists` writes build/netlists/kt_wldrv_fold.spice, the wordline driver with
+its devices at m = copies into which the slices fold idle drivers, from xschem's netlist of kt_wldrv
+(netlist/gen_fold.py); it is never committed. The leaf schematics, kt_rowdec.spice, layout/kt_array.tcl
+and the block benches (cell_margin, row_periph with its circuit benches/row_periph_circuit.sp and the
+short row_settle, column_periph, hold_margin) have no generator and are edited directly. The files in model/params/ are
 written by the model bench (`make model-params`) and name the run that made them.

@@ -23,14 +23,14 @@ March C- self-test (kt_bist) with a pause for the retention test.
 | Temperature | -40 to 85 C | |
 | Clock | up to 50 MHz; read data one cycle after the command | |
 | Read access, RWL at 50% to DOUT valid | 0.796 ns at ss_cold (limit 6 ns) | read_access, extracted array |
-| Write time, WWL to Q at 90% | 1.94 ns, worst of 40 mismatch runs at ss_cold (limit 3 ns) | write_time, schematic slice |
+| Write time, WWL to Q at 90% | 1.83 ns, worst of 40 mismatch runs at ss_cold (limit 3 ns) | write_time, schematic slice |
 | Array hold current (VDDA) | 17.7 nA at tt, 1.51 uA at ff_hot (limits 150 nA and 4 uA) | hold_current, extracted array; array_hold, extracted array alone |
 | Standby current, both rails | 38.5 nA at tt, 2.80 uA at ff_hot | hold_current, extracted array |
 | Retention | both values kept at VDDA = 0.85 V and 0.7 V at every corner; data lost below 0.24 to 0.352 V (model) | retention, schematic slice; model bench |
 | Array area | 2408 um2, the drawn array alone (cell 3.56 x 2.26 um) | signoff/kt_array.toml, layout/kt_array.tcl |
 
 The source column names the bench whose run gave the figure, and the netlist it ran on. Every figure
-in this datasheet is from the run of `.ci/run` on a clean clone of c35d153, unless another run is
+in this datasheet is from the run of `.ci/run` on a clean clone of 61278f1, unless another run is
 named. The table against temperature comes from `make hold-temperature`, which runs the same
 hold_current bench as CI (runs/hold_temperature.txt), and gives the same figures at tt and ff_hot.
 
@@ -136,7 +136,7 @@ both values in every cell (`make retention-level`, runs/retention_level.txt, sch
 hold). The figures in this table are from CI.
 
 The retention sweep (`make retention-sweep`, runs/retention_sweep.txt, nominal schematic slice, 1 ms
-hold, previous release) found the first errors at 0.15 V at ff_hot and at 0.225 V at fs_hot, each time
+hold, on the tree of 0b09a95) found the first errors at 0.15 V at ff_hot and at 0.225 V at fs_hot, each time
 one value lost in all 16 cells that held it, and none from 0.85 V down to 0.175 V (ff_hot) and 0.25 V
 (fs_hot). Those are nominal cells, so they lie below the model's levels, which cover the worst of 256
 mismatched cells.
@@ -195,25 +195,25 @@ and 1.32 V for each corner, and the model interpolates between those points.
 
 | Corner | VDD (V) | T_OPEN, CLK to wordline (ns) | T_READ, RWL to DOUT (ns) | T_WRITE, WWL to Q at 90% (ns) | T_CLOSE, CLK falling to wordline low (ns) |
 |---|---|---|---|---|---|
-| tt | 1.20 | 2.607 | 0.432 | 0.546 | 1.028 |
+| tt | 1.20 | 2.609 | 0.432 | 0.549 | 1.028 |
 | ss_cold | 1.08 | 3.064 | 0.788 | 1.265 | 1.374 |
-| ff_hot | 1.32 | 2.413 | 0.301 | 0.306 | 0.853 |
-| sf_cold | 1.08 | 2.696 | 0.617 | 0.773 | 1.159 |
-| fs_hot | 1.32 | 2.609 | 0.359 | 0.410 | 0.974 |
+| ff_hot | 1.32 | 2.413 | 0.301 | 0.305 | 0.852 |
+| sf_cold | 1.08 | 2.696 | 0.618 | 0.785 | 1.159 |
+| fs_hot | 1.32 | 2.609 | 0.359 | 0.408 | 0.973 |
 
 The model against the transistors (bench model): the model's read time in Icarus and the whole core's,
 on the extracted array, for reads that follow a read of the opposite word.
 
 | Corner | Model (ns) | Whole core (ns) | Error (%) | Limit (%) |
 |---|---|---|---|---|
-| tt | 0.432 | 0.434 | 0.45 | 15 |
+| tt | 0.432 | 0.434 | 0.50 | 15 |
 | ss_cold | 0.788 | 0.796 | 0.98 | 15 |
-| ff_hot | 0.301 | 0.302 | 0.21 | 15 |
-| sf_cold | 0.617 | 0.623 | 0.89 | 15 |
-| fs_hot | 0.359 | 0.360 | 0.35 | 15 |
+| ff_hot | 0.301 | 0.302 | 0.42 | 15 |
+| sf_cold | 0.618 | 0.622 | 0.72 | 15 |
+| fs_hot | 0.359 | 0.360 | 0.36 | 15 |
 
-The parameters come from `make model-params` on the committed netlists and benches
-(build/signoff/model_params), and the comparison from CI's model bench, which derives them again at each
+The parameters come from `make model-params` on the tree of 0b09a95 (build/signoff/model_params), whose
+netlists and benches are those of CI's run, and the comparison from CI's model bench, which derives them again at each
 corner.
 
 Whole-core figures (bench pattern, extracted array, with the controller running in the simulation),
@@ -236,17 +236,17 @@ at ff, 1.08 V, 85 C reads back every bit (`make crossings-pattern`, runs/crossin
 
 Inputs must reach the core within T_ARR = 1.2 ns of the rising edge and stay until T_CLOSE after the
 falling edge. With inputs arriving at T_ARR, they settle through the predecoder at least 0.908 ns
-before the access opens at every corner, the least at ff_hot (bench row_periph, schematic), and 0.461 ns
+before the access opens at every corner, the least at ff_hot (bench row_settle, schematic), and 0.461 ns
 at sf, 1.32 V, -40 C. The table below gives when
 the pins must be stable and when DOUT can be used, at each corner's own supply.
 
 | Corner | Inputs stable from CLK rising (ns) | Inputs held after CLK falling (ns) | DOUT valid from CLK rising of the read (ns) | DOUT valid until CLK rising of the next read plus (ns) |
 |---|---|---|---|---|
-| tt | 1.2 | 1.028 | 3.039 | 2.607 |
-| ss_cold | 1.2 | 1.374 | 3.852 | 3.064 |
-| ff_hot | 1.2 | 0.853 | 2.714 | 2.413 |
-| sf_cold | 1.2 | 1.159 | 3.312 | 2.696 |
-| fs_hot | 1.2 | 0.974 | 2.968 | 2.609 |
+| tt | 1.2 | 1.028 | 3.041 | 2.609 |
+| ss_cold | 1.2 | 1.374 | 3.853 | 3.064 |
+| ff_hot | 1.2 | 0.852 | 2.714 | 2.413 |
+| sf_cold | 1.2 | 1.159 | 3.314 | 2.696 |
+| fs_hot | 1.2 | 0.973 | 2.968 | 2.609 |
 
 DOUT is valid T_OPEN + T_READ after the rising edge that launches a read, and stays valid until the next
 read opens, T_OPEN after its rising edge. Between the opening of a read and T_READ after it DOUT is not
@@ -255,11 +255,13 @@ the output latch opens while the read line is still precharged, so DOUT falls fo
 ss_cold before RL discharges and DOUT returns high. The controller samples DOUT at the next rising edge,
 where it is valid. A consumer that uses DOUT between edges must wait for T_OPEN + T_READ.
 
-The write time under mismatch is 1.94 ns at worst (1.32 to 1.94 ns) over 40 runs at ss_cold (bench
-write_time, schematic slice; the specification allows 3 ns). That figure reads about 60 ps fast with the
+The write time under mismatch is 1.83 ns at worst (1.34 to 1.83 ns, mean 1.53 ns, sigma 0.11 ns) over 40
+runs at ss_cold (bench write_time, schematic slice; the specification allows 3 ns). The release before
+gave 1.94 ns from other draws of the same seeds, before the slice's idle drivers were folded, which
+changed the order in which its devices draw their mismatch. That figure reads about 60 ps fast with the
 bench's 0.1 ns step limit, since the slowest cell dwells at its trip point (doc/design_notes.md). The
-read on a two-column slice under mismatch takes at most 0.963 ns over 40 runs at ss_cold and ff_hot, with
-no bit wrong (bench read_mc, schematic).
+read on a two-column slice under mismatch takes at most 0.990 ns over 40 runs at ss_cold and ff_hot, with
+no bit wrong (bench read_mc, schematic; 0.963 ns in the release before, other draws).
 
 ### Standby current
 

@@ -131,7 +131,8 @@ generator's edges moved by 10 ps. Every generated deck now stops 0.5 ns after it
 
 **The write slice keeps its fifteen idle wordline drivers.** They are 360 of the 929 transistors of a
 write-time run, but they load the predecoded lines and the boosted rail, and only an ideal element could
-stand in for them.
+stand in for them one by one. They are now folded into three groups of identical drivers, which carry
+the same currents with 72 transistors (Cost of the benches against T_REF).
 
 **Figures printed as `bench.figure = value` were not read.** signoff takes the bench from the
 configuration, so the post scripts print `figure = value`.
@@ -375,7 +376,7 @@ CI's CPU budget is counted in T_REF, the analysis time of the pattern's tt part 
 busy as CI. `signoff sim signoff/koktail.toml pattern -j 8` in a clone of f05ec6d on this machine, with
 all eight cores busy with the pattern's parts, gave T_REF = 961.8 s (13147 accepted and 3446 rejected
 time points, 55540 Newton iterations, the counts of the earlier runs of that part). The release before
-took 396 minutes of user CPU here, 24.7 T_REF.
+took 396 minutes of user CPU in its CI run (c35d153), 24.7 T_REF against this T_REF.
 
 Each change below was measured on one bench at one corner, before and after, with the run's analysis
 time, time points and Newton iterations (ngspice's rusage). Times of runs that shared the machine with
@@ -436,7 +437,7 @@ and 0.43417 ns and the model's error 0.45 and 0.50%.
   10.1966 to 10.1657 ns, the boost peak from 1.41757 to 1.41945 V and the slowest write from 1.7210 to
   1.6556 ns. The tighter chgtol is the truer one, and stays.
 - itl4 = 30 and maxord = 3 on the write-time sample: the same 31880 iterations; its rejected points are
-  truncation-error rejections.
+  truncation-error rejections. Device bypass (bypass = 1) gave the same iterations in 107 s against 87 s.
 - The first read of the read-only decks dropped, with the DOUT latches set by .ic to the word that it
   used to read: the model's read path at tt took 72 s in place of 97 s, but the read of ones took
   0.42844 ns against 0.43158 ns after a read of zeros. A read after a long idle is 3 ps faster than one
@@ -448,42 +449,54 @@ and 0.43417 ns and the model's error 0.45 and 0.50%.
 ## CPU time of a CI run
 
 Every run uses one ngspice thread. The table gives the analysis time that ngspice reported in each run
-of `.ci/run` on a clean clone of c35d153 with an empty HOME, on this machine with 8 cores, all busy (the
-model bench's minutes are the CPU time it printed, the flow's its wall time). Before this release the
-same table came to 810 CPU-minutes, of which the five 66-cycle pattern runs took 393.
+of `.ci/run` on a clean clone of 61278f1 with an empty HOME, on this machine with 8 cores, all busy (the
+model bench's minutes are the CPU time it printed), beside the same table of the run on c35d153, the
+release before. That run was on a machine of the same kind on an earlier day, where the pattern's tt
+part 1 took 949 s; here T_REF is 961.8 s, and the same part took 1021 s inside this CI run, whose
+pattern deck is that of f05ec6d.
 
-| Runs | Count | Minutes each | CPU minutes |
-|---|---|---|---|
-| pattern part, whole core with the controller, extracted array, 34 cycles | 10 | 15.6 to 17.0 | 162 |
-| write_time_mc, write slice, 18 cycles | 40 | 2.2 to 2.5 | 94 |
-| model, block benches, 40 N-curves, Icarus and the whole-core reference | 5 | 8.2 to 9.1 | 43 |
-| read_mc, two-column slice | 80 | 0.28 to 0.48 | 28 |
-| retention, retention_0v7 and retention_mc, two-row slice | 50 | 0.46 to 0.61 | 26 |
-| row_periph and the short_delay_line fault's reruns | 10 | 1.1 to 1.4 | 12 |
-| array_row | 3 | 2.5 to 2.6 | 8 |
-| boost_peak and row_periph at the crossings (koktail_crossings) | 4 | 1.2 to 2.7 | 8 |
-| read_access, hold_current, array_hold | 5 | 0.2 to 1.8 | 5 |
-| hold_margin (DC), flow (OpenROAD, two threads) and logic_bench (Icarus) | 87 | | 2 |
+| Runs | Count | CPU minutes on c35d153 | CPU minutes on 61278f1 | What changed |
+|---|---|---|---|---|
+| pattern part, whole core with the controller, extracted array, 34 cycles | 10 | 162 | 175.7 (16.8 to 18.7 each) | nothing; the same deck ran 6 to 10% slower on this day |
+| write_time_mc, write slice, 17 cycles | 40 | 94 | 66.8 (1.57 to 1.84 each) | idle drivers folded |
+| model, block benches, 40 N-curves, Icarus and the whole-core reference | 5 | 43 | 38.3 (7.3 to 8.0 each) | read-only decks at 0.5 ns steps, write path on the folded slice |
+| read_mc, two-column slice | 80 | 28 | 24.5 | idle rows' drivers folded |
+| retention, retention_0v7 and retention_mc, two-row slice | 50 | 26 | 23.1 | idle drivers folded |
+| row_periph (now row_settle) and the short_delay_line fault's reruns | 10 | 12 | 7.0 | the settle margin on the first three cycles |
+| array_row | 3 | 8 | 7.9 | nothing |
+| boost_peak and the settle margin at the crossings (koktail_crossings) | 4 | 8 | 6.9 | row_settle |
+| read_access, hold_current, array_hold | 5 | 5 | 4.9 | nothing |
+| hold_margin (DC), flow (OpenROAD, two threads) and logic_bench (Icarus) | 87 | 2 | not taken apart | nothing |
 
-That is about 390 CPU-minutes of analysis, against 396 minutes of user CPU that the whole run reported.
-The run took 54 minutes 5 seconds of wall time: 0.9 for the build and the tests, 50.3 for koktail.toml
-(its spec 47.9 and its planted faults 2.4) and 2.9 for koktail_crossings and kt_array side by side. All
-8 cores were busy for the first 47 minutes of koktail.toml.
+That is about 355 CPU-minutes of analysis, against 368.7 minutes (22122.7 s) of user CPU that
+`/usr/bin/time -v` gave for the whole run, 23.0 T_REF. The release before took 396 minutes, 24.7 T_REF
+against today's T_REF (25.0 against its own day's 949 s). The run took 50 minutes 6 seconds of wall time:
+0.6 for the build and the tests, 46.2 for koktail.toml (its spec 44.7, its faults 1.5) and 3.2
+for koktail_crossings and kt_array side by side. Every configuration ran as `signoff run --release` and
+said SIGNOFF PASS.
 
-Most of the cut from 665 minutes came from one solver setting. Any XSPICE element makes ngspice run the
-whole circuit at trtol = 1 (see Controller in the whole-core run), which doubled the time points of
-every pattern run. The cost of a time point did not move. Part 1 at tt took 70.9 ms an accepted time
-point (16.8 ms a Newton iteration) at trtol = 1 and 69.8 ms (16.6 ms) at 7, with half the points. One
-write_time sample at ss_cold took 136.7 s for 7214 accepted and 2180 rejected points and 32266
-iterations (18.9 ms a point), and its cost stays, since its step limit sets its figure (see Simulation).
+**The budget of 18 T_REF was not reached.** Three attempts are recorded above (Cost of the benches
+against T_REF): the devices and transients that no figure needs (the folded drivers, row_settle, the
+read-only decks' step), which is what the run above holds; the step limit and solver tolerances, where
+every relaxation either stopped a run with "timestep too small" (0.25 ns at sf_cold, abstol at 1 pA at
+ss_cold) or moved the figures it had been tightened to hold (chgtol), and the iteration limit, Gear's
+order and device bypass changed nothing or cost more; and shorter benches, where dropping the read before
+the timed one made the read 3 ps faster and shortening the walk's low phase moved the slowest write by
+100 to 130 ps. What is left is set by the locked rows. The ten pattern parts alone took 175.7 minutes in
+this run, 11.0 T_REF, and their cost is Newton iterations on 2700 PSP devices that neither a longer step
+nor a looser tolerance could spare. The 40 write-time walks (4.2 T_REF) need 17 cycles each at 50 MHz
+with every column written (R2) on a slice that now holds no idle device. Every other bench and the build
+took 8 T_REF. Within 18 T_REF, everything but the pattern would have had to fit in 7 T_REF.
+
+Before this release the runs were:
 
 | Attempt | Tree | Wall time | User CPU | What it tried |
 |---|---|---|---|---|
 | 1 | 13dc605 | 57 min 21 s | 407 min | pattern in two parts, controller on a digital stimulus at trtol = 7, shorter slice benches, the configurations one at a time on every core |
 | 2 | c35d153 | 54 min 5 s | 396 min | array_row ahead of the short rows, so that its three runs no longer end the spec alone, and koktail_crossings beside kt_array once koktail.toml is done |
+| 3 | 61278f1 | 50 min 6 s | 369 min (23.0 T_REF) | folded idle drivers in the slices, row_settle, the model's read-only decks at 0.5 ns |
 
-In attempt 1 the spec of koktail.toml took 50.5 minutes and its faults 2.3, and koktail_crossings and
-kt_array ran one after the other (2.9 and 0.7 minutes). Its cores were all busy for 47 minutes, and then
-array_row's three runs (2.4 minutes) ran with the rest idle. Both attempts printed the same figures. The
-margin to 55 minutes is one minute, so the next release, which adds extraction to the whole-core runs,
-needs its own cuts.
+Most of the cut from 665 minutes to 396 came from one solver setting. Any XSPICE element makes ngspice
+run the whole circuit at trtol = 1 (see Controller in the whole-core run), which doubled the time points
+of every pattern run. The cost of a time point did not move. Part 1 at tt took 70.9 ms an accepted time
+point (16.8 ms a Newton iteration) at trtol = 1 and 69.8 ms (16.6 ms) at 7, with half the points.
