@@ -23,12 +23,13 @@ def bus(name, count=BITS):
     return " ".join(f"{name}{index}" for index in range(count))
 
 
+PHASE = ["* phase generator", "xphase CLK CE WE WLREP ACCR ACCW ASSIST PCHB LAT WEN VDD VSS kt_phase", ""]
+
+
 def row_side():
-    """The phase generator and the row decoder, as every core and slice has them."""
+    """The phase generator and the row decoder, as the whole core has them."""
     return [
-        "* phase generator",
-        "xphase CLK CE WE WLREP ACCR ACCW ASSIST PCHB LAT WEN VDD VSS kt_phase",
-        "",
+        *PHASE,
         "* row decoder, wordline drivers, tail gating and boost",
         "xrowdec A0 A1 A2 A3 ACCR ACCW ASSIST",
         f"+ {bus('RWL', WORDS)}",
@@ -104,9 +105,7 @@ def folded_side(words, what="the rows left out"):
     whose benches address only the rows in words."""
     groups = fold_groups(words)
     return [
-        "* phase generator",
-        "xphase CLK CE WE WLREP ACCR ACCW ASSIST PCHB LAT WEN VDD VSS kt_phase",
-        "",
+        *PHASE,
         "* row decoder, wordline drivers, tail gating and boost: the lines of cells/kt_rowdec.spice. The drivers of",
         f"* {what} are folded, each group on the lines of its first row: "
         + ", ".join(f"{'+'.join(map(str, rows))}" for rows in groups.values()) + ".",
