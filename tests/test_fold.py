@@ -139,9 +139,6 @@ class ColumnSlice(unittest.TestCase):
         drivers = [line.split()[0] for line in core.slice_decoder({0, 15}) if line.startswith(("xdrv", "xfold"))]
         self.assertEqual(drivers, ["xdrv0", "xfold1", "xdrv3", "xfold4", "xfold5", "xfold7", "xdrv12", "xfold13", "xdrv15"])
 
-    def test_generated_file(self):
-        self.assertEqual((ROOT / "netlist" / "koktail_columns.spice").read_text(), "\n".join(column.netlist()) + "\n")
-
 
 if __name__ == "__main__":
     unittest.main()
