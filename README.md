@@ -156,7 +156,7 @@ make test
 controller for ngspice (`make cosim`), then simulates both parts of the pattern side by side at tt, each
 34 cycles of the whole core with the controller driving it. Part 1 writes and reads the checkerboard
 over its inverse, part 2 the inverse over the checkerboard. The two parts took 16.5 minutes of wall
-time on this machine with other simulations running (`make pattern` on the tree of 13dc605, committed with c35d153, 962 and 964 s of analysis; the pattern deck is unchanged since).
+time on this machine with other simulations running (`make pattern`, 962 and 964 s of analysis, recorded with c35d153; the pattern deck is unchanged since).
 
 `make signoff` runs every row of signoff/koktail.toml, and `.ci/run` does what CI does (netlists,
 the drawn array, our own layout rules, tests, `signoff run` on every configuration in signoff/, and
