@@ -169,6 +169,14 @@ rect m1 0.78 0 0.94 0.86
 rect m2 0 0.28 5.52 0.49
 rect m1 [lindex $vdd_contacts 0] [expr {$height - 0.08}] 6.10 $height
 
+# WWL, RWL and TAIL run on Metal2 to the right edge, where the wordline drivers abut
+set edge 6.34
+rect m1 1.695 0.69 1.985 0.91
+rect via1 1.74 0.70 1.94 0.90
+rect m2 1.695 0.70 $edge 0.90
+rect m2 0 1.12 $edge 1.33
+rect m2 0 1.76 $edge 1.97
+
 # array
 foreach cell {kt_bitcell kt_tail} {
     load $cell
@@ -178,6 +186,7 @@ foreach cell {kt_bitcell kt_tail} {
 load kt_array
 set right [expr {$bits * $width}]
 set top [expr {$words * $height}]
+set x_edge [expr {$right + $edge}]
 
 # cells and tails, odd rows mirrored so that each rail serves two rows
 for {set word 0} {$word < $words} {incr word} {
@@ -228,17 +237,14 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     tag RL$bit m3 [expr {$x + 2.80}] 0 [expr {$x + 3.00}] 0.20
 }
 for {set word 0} {$word < $words} {incr word} {
-    foreach {name low high} {WWL 1.12 1.33 RWL 1.76 1.97} {
+    foreach {name low high} {WWL 1.12 1.33 RWL 1.76 1.97 TAIL 0.70 0.90} {
         set y1 [row_y $word $low]
         set y2 [row_y $word $high]
-        tag $name$word m2 0.05 [expr {min($y1, $y2)}] 0.45 [expr {max($y1, $y2)}]
+        tag $name$word m2 [expr {$x_edge - 0.40}] [expr {min($y1, $y2)}] $x_edge [expr {max($y1, $y2)}]
     }
     set y1 [row_y $word 0.28]
     set y2 [row_y $word 0.49]
     tag xr${word}_VT m2 [expr {$right + 0.10}] [expr {min($y1, $y2)}] [expr {$right + 0.50}] [expr {max($y1, $y2)}]
-    set y1 [row_y $word 0.32]
-    set y2 [row_y $word 0.90]
-    tag TAIL$word m1 [expr {$right + 1.76}] [expr {min($y1, $y2)}] [expr {$right + 1.92}] [expr {max($y1, $y2)}]
 }
 
 # storage nodes, named as the flattened schematic names them (xr3.xc5.q is xr3_xc5_q),
