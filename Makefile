@@ -9,7 +9,7 @@ SHELL := /bin/bash
 LEAVES := kt_bitcell kt_predec kt_wldrv kt_boost kt_phase kt_precharge kt_sense kt_wdrv
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists layout rules layout-png cosim pattern signoff test write-time-sf write-margin crossings crossings-blocks crossings-read crossings-hold crossings-pattern model-params retention-level hold-temperature retention-sweep plots clean
+.PHONY: all netlists layout rules layout-png cosim pattern signoff test write-time-sf write-margin crossings crossings-blocks crossings-read crossings-hold crossings-pattern model-params retention-level hold-temperature retention-sweep retention-current plots clean
 JOBS ?= $(shell nproc)
 # The tree that a record in runs/ was made on, with -dirty where it held changes not yet committed.
 TREE = $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(shell git diff --quiet HEAD -- 2>/dev/null || echo -dirty)
@@ -71,22 +71,46 @@ write-margin: netlists
 		echo "== $$corner"; grep -E '^[a-z_0-9]+ = ' build/signoff/write_margin/spec/cell_margin/$$corner/run.log; \
 	done | tee -a runs/cell_margin.txt
 
-layout: build/gds/kt_array.gds
+# Drawn blocks, each written by its own script; the periphery and the core read their blocks' GDS.
+DRAWN := kt_array kt_wldrv kt_rowdrv kt_column kt_columns kt_control koktail_periphery koktail_core
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# The script runs Magic's DRC and exits non-zero on any error, after writing the GDS.
-build/gds/kt_array.gds: layout/kt_array.tcl
-	@mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< \
-		|| { rm -f $@; exit 1; }
+layout: $(DRAWN:%=build/gds/%.gds) build/lef/koktail_core.lef
+
+# Each script runs Magic's DRC and exits non-zero on any error, after writing its GDS.
+define magic_run
+	@mkdir -p build/gds build/lef
+	$(MAGIC) $< || { rm -f $@; exit 1; }
 	@test -s $@
+endef
 
-# Our own LU.b and wide-metal spacing measurement on the drawn array; any violation fails.
+build/gds/kt_array.gds: layout/kt_array.tcl
+	$(magic_run)
+build/gds/kt_wldrv.gds: build/gds/kt_rowdrv.gds
+build/gds/kt_rowdrv.gds: layout/kt_wldrv.tcl
+	$(magic_run)
+build/gds/kt_column.gds: build/gds/kt_columns.gds
+build/gds/kt_columns.gds: layout/kt_column.tcl
+	$(magic_run)
+build/gds/kt_control.gds: layout/kt_control.tcl
+	$(magic_run)
+build/gds/koktail_periphery.gds: layout/koktail_periphery.tcl build/gds/kt_rowdrv.gds build/gds/kt_columns.gds build/gds/kt_control.gds
+	$(magic_run)
+build/lef/koktail_core.lef: build/gds/koktail_core.gds
+build/gds/koktail_core.gds: layout/koktail_core.tcl build/gds/kt_array.gds build/gds/koktail_periphery.gds
+	$(magic_run)
+
+# Our own LU.b and wide-metal spacing measurement on every drawn GDS; any violation fails.
 rules: layout
-	$(PYTHON_EXE) layout/rules.py build/gds/kt_array.gds | tee build/gds/kt_array.rules.txt
-	@grep -qx 'violations = 0' build/gds/kt_array.rules.txt
+	@for cell in $(DRAWN); do \
+		echo "== $$cell"; \
+		$(PYTHON_EXE) layout/rules.py build/gds/$$cell.gds | tee build/gds/$$cell.rules.txt || exit 1; \
+		grep -qx 'violations = 0' build/gds/$$cell.rules.txt || exit 1; \
+	done
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/kt_array.gds doc/kt_array_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/koktail_core.gds doc/koktail_core_layout.png
 
 # The crossings of the ranges that no corner holds (benches/crossings.toml): every block bench at each
 # one, the read slice with two mismatch draws, the static hold at 0.85 V, and the whole pattern at the
@@ -157,6 +181,19 @@ retention-sweep: netlists
 	-$(SWEEP_TIME) signoff sim $(CONFIG) retention_hold --corner ff_hot,fs_hot --samples 0 --at vret=$(RETENTION_LEVELS) --at vread=1.08 \
 		-j $(JOBS) --out build/plots_work/retention_sweep 2>&1 | tee -a runs/retention_sweep.txt
 	$(call SWEEP_NETLIST,retention_sweep)
+
+# Both rails of the idle core with VDDA at the retention levels, on the extracted array and periphery, and the
+# periphery's VDD current block by block (schematic blocks alone).
+RETENTION_CURRENT_LEVELS := 0.85,0.7,0.5
+
+retention-current: netlists layout
+	@mkdir -p runs
+	@echo "# Written by make retention-current: benches retention_current (idle core, extracted kt_array and koktail_periphery) and retention_blocks (periphery blocks alone, schematic) at tt (1.2 V, 27 C) and ff_hot (1.32 V, 85 C), vret $(RETENTION_CURRENT_LEVELS) V on the tree of $(TREE)" > runs/retention_current.txt
+	-$(SWEEP_TIME) signoff sim $(CONFIG) retention_current --corner tt,ff_hot --at vret=$(RETENTION_CURRENT_LEVELS) \
+		-j $(JOBS) --out build/plots_work/retention_current 2>&1 | tee -a runs/retention_current.txt
+	$(call SWEEP_NETLIST,retention_current)
+	-$(SWEEP_TIME) signoff sim $(CONFIG) retention_blocks --corner tt,ff_hot --at vret=$(RETENTION_CURRENT_LEVELS) \
+		-j $(JOBS) --out build/plots_work/retention_blocks 2>&1 | tee -a runs/retention_current.txt
 
 # The model's retention level at fs_hot plus 50 mV, held by the retention bench in 40 mismatch runs.
 RETAIN_FS_HOT = $(shell sed -n 's/^\.V_RETAIN(\([0-9.]*\))$$/\1/p' model/params/koktail_fs_hot.svh)
