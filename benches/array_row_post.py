@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the array-row bench: bits read back wrong and the read time through the column."""
+"""Figures of the core-row bench: bits read back wrong and the read time through the core's pins."""
 
 import os
 
@@ -13,8 +13,8 @@ def main(folder):
     cycles = plan.cycles()
     waves = wave.read_raw(folder / "array_row.raw")
     rises = access.clock_edges(waves, supply, cycles)
-    wave.say("array_row", "errors", access.read_errors(waves, supply, rises, cycles, [plan.COLUMN]))
-    wave.say("array_row", "t_read_ns", access.read_access(waves, supply, rises, cycles, [plan.COLUMN], "rwl") * 1e9)
+    wave.say("array_row", "errors", access.read_errors(waves, supply, rises, cycles, plan.COLUMNS))
+    wave.say("array_row", "t_read_ns", access.read_access(waves, supply, rises, cycles, plan.COLUMNS, "xcore.rwl") * 1e9)
 
 
 if __name__ == "__main__":

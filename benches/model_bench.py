@@ -91,6 +91,14 @@ def array_is_flat(netlist):
     return re.search(r"\bxr0_xc0_q\b", match.group(1), re.IGNORECASE) is not None
 
 
+def periphery_is_extracted(netlist):
+    """True where the netlist's koktail_periphery is the extracted one, which holds no subcircuit instance."""
+    match = re.search(r"(?ims)^\.subckt\s+koktail_periphery\b(.*?)^\.ends", netlist)
+    if match is None:
+        raise BenchError("the netlist holds no koktail_periphery")
+    return re.search(r"(?im)^x\S*\s.*\bkt_phase\s*$", match.group(1)) is None
+
+
 def cell_node(instance, row, bit, node, flat):
     return f"{instance}.xr{row}_xc{bit}_{node}" if flat else f"{instance}.xr{row}.xc{bit}.{node}"
 
@@ -117,13 +125,13 @@ def read_deck(environment, supply, flat, raw="read.raw"):
     cycles = read_cycles()
     idle = [bit for bit in range(drive.BITS) if bit != COLUMN]
     body = [
-        *prologue(environment, supply, "cells/kt_rowdec.spice"),
+        *prologue(environment, supply, "netlist/kt_rowdec_wired.spice"),
         *drive.supplied(drive.controller(cycles)),
         "* phase generator and row decoder",
         "xphase clk ce we wlrep accr accw assist pchb lat wen vdd 0 kt_phase",
         "xrowdec a0 a1 a2 a3 accr accw assist",
         *(drive.array_lines()[index] for index in (3, 2, 4)),
-        "+ wlrep vdd 0 kt_rowdec",
+        "+ wlrep vwl vdd 0 kt_rowdec_wired",
         "",
         "* array",
         "xarray", *drive.array_lines(), "+ vdd vdda 0 kt_array",
@@ -141,9 +149,9 @@ def read_deck(environment, supply, flat, raw="read.raw"):
         *(f"xwdrv{bit} din{bit} wen wbl{bit} vdd 0 kt_wdrv" for bit in idle),
         "",
         "* control wires, and the latch inputs of the fifteen sense stages left out",
-        "xwpchb pchb 0 cparasitic c=10f",
-        "xwlat lat 0 cparasitic c=10f",
-        "xwwen wen 0 cparasitic c=10f",
+        "xwpchb pchb 0 cparasitic c=35f",
+        "xwlat lat 0 cparasitic c=44f",
+        "xwwen wen 0 cparasitic c=38f",
         "xflat lat 0 cparasitic c=18f",
         "",
         "* the word of ones and the word of zeros; every other cell holds 0",
@@ -180,7 +188,8 @@ def reference_deck(environment, flat):
     ]
     saved = ["clk", *(f"dout{bit}" for bit in range(drive.BITS)), f"rwl{ZEROS}", f"rwl{ONES}"]
     return drive.deck("koktail model: whole-core reference read", "model_bench.py", body, drive.stop_time(cycles),
-                      saved, "reference.raw", include=environment["SIGNOFF_HEADER"], max_step=READ_STEP)
+                      saved, "reference.raw", include=environment["SIGNOFF_HEADER"], max_step=READ_STEP,
+                      well=ROOT / "netlist" / "kt_vwl_well.spice")
 
 
 def retention_levels():
@@ -571,7 +580,9 @@ def main():
     for needed in (MODEL, TESTBENCH, STANDARD_CELLS, Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"])):
         if not needed.is_file():
             raise BenchError(f"{needed}: no such file")
-    flat = array_is_flat(Path(environment["SIGNOFF_NETLIST"]).read_text(errors="replace"))
+    netlist = Path(environment["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    flat = array_is_flat(netlist)
+    extracted = periphery_is_extracted(netlist)
 
     # block benches at the three supplies
     values = {}
@@ -610,7 +621,8 @@ def main():
         f"Corner {corner} ({environment['SIGNOFF_PROCESS']}, {environment['SIGNOFF_TEMP']} C), block benches at "
         f"{', '.join(f'{level:.2f}' for level in SUPPLIES.values())} V, run in {run_folder}.",
         f"Read path on the {'extracted' if flat else 'schematic'} kt_array, write path on the schematic one-row slice, "
-        "retention from mismatch N-curves of the schematic cell.",
+        "retention from mismatch N-curves of the schematic cell; whole-core reference on the "
+        f"{'extracted' if flat else 'schematic'} kt_array and the {'extracted' if extracted else 'schematic'} periphery.",
     ]
     text = parameter_text(corner, values, origin, retention_note(spread))
     published = ROOT / "build" / "model" / f"koktail_{corner}.svh"

@@ -4,7 +4,7 @@
 .include row_periph_circuit.sp
 
 .save v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(accr) v(accw) v(assist)
-+ v(vdd) v(pchb) v(lat) v(wen) v(wlrep) v(wbl0) v(wbl1) v(xdec.vwl)
++ v(vdd) v(pchb) v(lat) v(wen) v(wlrep) v(wbl0) v(wbl1) v(vwl)
 + v(xdec.pa1) v(xdec.pa2) v(xdec.pb1) v(xdec.pb2)
 + v(xdec.pa0) v(xdec.pa3) v(xdec.pb0) v(xdec.pb3)
 + v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7)
@@ -45,7 +45,7 @@
 .meas tran t_wwl_rise_ns param='(wwl_up90-wwl_up10)*1e9'
 .meas tran t_wwl50_ns param='(wwl_up50-clk_rise0)*1e9'
 .meas tran wwl_peak_v max v(wwl5) from=2n to=22n
-.meas tran vwl_min_boost_v min v(xdec.vwl) from=6n to=11n
+.meas tran vwl_min_boost_v min v(vwl) from=6n to=11n
 
 * read wordline, row 5 in cycle 1
 .meas tran rwl_up10 when v(rwl5)={vdd*0.1} rise=1
@@ -151,7 +151,7 @@ end
 echo "glitch_wwl_boost_v = $&boost_glitch"
 
 * boost node below VDD forward-biases the source of its switch
-let forward = (v(vdd)[0] - vecmin(v(xdec.vwl))) * 1000
+let forward = (v(vdd)[0] - vecmin(v(vwl))) * 1000
 echo "vwl_forward_mv = $&forward"
 quit
 .endc

@@ -2,7 +2,7 @@
 * The decks that include this file set the run's length and its measures.
 
 .include ../cells/kt_row_wired.spice
-.include ../cells/kt_rowdec.spice
+.include ../netlist/kt_rowdec_wired.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -40,7 +40,7 @@ xdec a0 a1 a2 a3 accr accw assist
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + tail0 tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12 tail13 tail14 tail15
-+ wlrep vdd 0 kt_rowdec
++ wlrep vwl vdd 0 kt_rowdec_wired
 
 * real rows
 xrow5
@@ -111,9 +111,9 @@ xcol12 deven pchb lat wen wbl12 rl12 vdd 0 column
 xcol13 dodd pchb lat wen wbl13 rl13 vdd 0 column
 xcol14 deven pchb lat wen wbl14 rl14 vdd 0 column
 xcol15 dodd pchb lat wen wbl15 rl15 vdd 0 column
-xwpchb pchb 0 cparasitic c=10f
-xwlat lat 0 cparasitic c=10f
-xwwen wen 0 cparasitic c=10f
+xwpchb pchb 0 cparasitic c=35f
+xwlat lat 0 cparasitic c=44f
+xwwen wen 0 cparasitic c=38f
 
 * cell states: row 5 all 0, row 10 holds 0x5555
 .ic v(xrow5.xc0.q)=0 v(xrow5.xc1.q)=0 v(xrow5.xc2.q)=0 v(xrow5.xc3.q)=0

@@ -7,7 +7,7 @@ E {}
 T {ASSIST delayed by two and four inverters} -40 -280 0 0 0.3 0.3 {}
 T {kick = ASSIST and ASD4: rises after the switch is off, falls first} -40 20 0 0 0.3 0.3 {}
 T {weak pull-down: KICK falls slowly, so the switch catches VWL near VDD} 600 50 0 0 0.2 0.2 {}
-T {21 fF: lifts the selected WWL by about 0.16 to 0.18 VDD on the drawn array, below 1.6 V with the MIM at wcs and 1.32 V} 840 -20 0 0 0.2 0.2 {}
+T {about 40 fF: against the drawn VWL wiring and its n-well, lifts the selected WWL by about 0.16 VDD at ss_cold, below 1.6 V with the MIM at wcs and 1.32 V} 840 -20 0 0 0.2 0.2 {}
 T {switch off = ASSIST or ASD2: opens first, closes two stages after the kick falls} -40 320 0 0 0.3 0.3 {}
 T {gate driver on VWL, so SG follows the boost} 600 350 0 0 0.2 0.2 {}
 T {VDD to VWL switch: carries the WWL charge, well on VWL} 1000 350 0 0 0.2 0.2 {}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 620 210 0 1 {name=l53 lab=KICK}
 C {devices/lab_pin.sym} 580 240 0 0 {name=l54 lab=KICKB}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 620 240 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 840 120 0 0 {name=CBOOST model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 120 0 0 {name=CBOOST model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 90 0 1 {name=l57 lab=VWL}
 C {devices/lab_pin.sym} 840 150 0 1 {name=l58 lab=KICK}
 

@@ -4,7 +4,7 @@
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + TAIL0 TAIL1 TAIL2 TAIL3 TAIL4 TAIL5 TAIL6 TAIL7 TAIL8 TAIL9 TAIL10 TAIL11 TAIL12 TAIL13 TAIL14 TAIL15
-+ WLREP VDD VSS
++ WLREP VWL VDD VSS
 
 * predecoders
 xpredeclow A0 A1 PA0 PA1 PA2 PA3 VDD VSS kt_predec
@@ -57,20 +57,5 @@ xrepg12 VSS WLREP VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 xrepg13 VSS WLREP VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 xrepg14 VSS WLREP VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 xrepg15 VSS WLREP VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
-
-* wire loads along the driver column, 16 rows of about 2 um
-xwwlrep WLREP VSS cparasitic c=9f
-xwvwl VWL VSS cparasitic c=6f
-xwaccr ACCR VSS cparasitic c=6f
-xwaccw ACCW VSS cparasitic c=6f
-xwassist ASSIST VSS cparasitic c=6f
-xwpa0 PA0 VSS cparasitic c=6f
-xwpa1 PA1 VSS cparasitic c=6f
-xwpa2 PA2 VSS cparasitic c=6f
-xwpa3 PA3 VSS cparasitic c=6f
-xwpb0 PB0 VSS cparasitic c=6f
-xwpb1 PB1 VSS cparasitic c=6f
-xwpb2 PB2 VSS cparasitic c=6f
-xwpb3 PB3 VSS cparasitic c=6f
 
 .ends kt_rowdec

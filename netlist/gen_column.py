@@ -3,7 +3,7 @@
 
 from pathlib import Path
 
-from gen_core import BITS, FOLD, WORDS, fold_groups, folded_side
+from gen_core import BITS, CONTROL_WIRE, FOLD, WELL, WORDS, estimates, fold_groups, folded_side
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -19,10 +19,8 @@ COLUMN_WIRE = 12.0
 # predecoded lines they see, and the rows of a group share their group's wordlines and tail line, all held
 # idle: those lines are gates of the cells and the tail, and a folded driver holds them as its copies would.
 ADDRESSED = (0, 15)
-# Input load of one column's precharge, sense latch and write driver (column_periph, rounded up),
-# and the wire of the column controls across 16 columns.
+# Input load of one column's precharge, sense latch and write driver (column_periph, rounded up)
 COLUMN_INPUT = {"PCHB": 0.47, "LAT": 1.2, "WEN": 0.93}
-CONTROL_WIRE = 10.0
 
 
 def tail_devices():
@@ -88,9 +86,9 @@ def column_slice(name, row, columns, addressed=ADDRESSED):
             f"xwrl{bit} RL{bit} VSS cparasitic c={COLUMN_WIRE:g}f",
         ]
     lines += ["", "* column controls, with the inputs of the other columns"]
-    lines += [f"xw{net.lower()} {net} VSS cparasitic c={CONTROL_WIRE + (BITS - len(columns)) * load:g}f"
+    lines += [f"xw{net.lower()} {net} VSS cparasitic c={CONTROL_WIRE[net] + (BITS - len(columns)) * load:g}f"
               for net, load in COLUMN_INPUT.items()]
-    return [*lines, "", f".ends {name}", ""]
+    return [*lines, "", *estimates(controls=False), "", f".ends {name}", ""]
 
 
 def netlist():
@@ -100,6 +98,7 @@ def netlist():
         f"* Its benches address only rows {' and '.join(map(str, ADDRESSED))}.",
         "",
         f".include {FOLD}",
+        f".include {WELL}",
         "",
         *short_row("koktail_row2", (0, 1)),
         *column_slice("koktail_column2", "koktail_row2", (0, 1)),

@@ -17,10 +17,31 @@ ABSENT_ROW = {"WWL": 29, "RWL": 22, "TAIL": 4}
 # Junctions and wire that an absent row adds to each column.
 ABSENT_CELL = {"WBL": 0.35, "RL": 0.25}
 COLUMN_WIRE = {"WBL": 12.0, "RL": 12.0}
+# Wire loads of the periphery's shared lines in fF, which a schematic periphery in a bench carries. They are the
+# extracted koktail_periphery's wiring on each line, its coupling to other lines counted as to ground. A drawn
+# cell holds no ideal element, so the whole-core benches take the extracted periphery instead.
+ROW_SIDE_WIRE = {"WLREP": 20, "VWL": 55, "ACCR": 28, "ACCW": 24, "ASSIST": 32, "PA0": 28, "PA1": 29, "PA2": 28, "PA3": 25,
+                 "PB0": 28, "PB1": 32, "PB2": 31, "PB3": 30}
+CONTROL_WIRE = {"PCHB": 35, "LAT": 44, "WEN": 38}
+WELL = "kt_vwl_well.spice"  # the VWL well's junction, which every bench that holds the boost adds
 
 
 def bus(name, count=BITS):
     return " ".join(f"{name}{index}" for index in range(count))
+
+
+def well_junction(node="VWL", ground="VSS"):
+    return f"xjvwl {node} {ground} kt_vwl_well"
+
+
+def wire_loads(wires, ground="VSS"):
+    return [f"xw{net.lower()} {net} {ground} cparasitic c={value:g}f" for net, value in wires.items()]
+
+
+def estimates(controls=True):
+    """What a schematic periphery in a bench adds: the estimated wire of its shared lines and the VWL well."""
+    return ["* estimated wire loads of the periphery's shared lines, and the VWL well",
+            *wire_loads(ROW_SIDE_WIRE), *(wire_loads(CONTROL_WIRE) if controls else []), well_junction()]
 
 
 PHASE = ["* phase generator", "xphase CLK CE WE WLREP ACCR ACCW ASSIST PCHB LAT WEN VDD VSS kt_phase", ""]
@@ -35,7 +56,7 @@ def row_side():
         f"+ {bus('RWL', WORDS)}",
         f"+ {bus('WWL', WORDS)}",
         f"+ {bus('TAIL', WORDS)}",
-        "+ WLREP VDD VSS kt_rowdec",
+        "+ WLREP VWL VDD VSS kt_rowdec",
     ]
 
 
@@ -115,8 +136,9 @@ def folded_side(words, what="the rows left out"):
 
 def head(name, ports=(), supplies_first=False, outputs=True, words=None):
     """A core's or slice's port list and row side. A slice gives its rows in words, and gets kt_rowdec's lines with
-    the other rows' drivers folded in place of the kt_rowdec instance."""
-    supplies = "VDD VDDA VSS"
+    the other rows' drivers folded in place of the kt_rowdec instance. The periphery brings VWL out, so that a
+    bench can hang the well's junction on it."""
+    supplies = "VDD VDDA VSS" if words is not None else "VDD VSS VWL"
     side = row_side() if words is None else folded_side(words)
     return [
         f".subckt {name} {supplies} CLK CE WE A0 A1 A2 A3" if supplies_first else f".subckt {name} CLK CE WE A0 A1 A2 A3",
@@ -138,13 +160,7 @@ def columns(reads=True):
             *([f"xsense{bit} RL{bit} LAT SO{bit} DOUT{bit} VDD VSS kt_sense"] if reads else []),
             f"xwdrv{bit} DIN{bit} WEN WBL{bit} VDD VSS kt_wdrv",
         ]
-    return lines + [
-        "",
-        "* wire loads of the column controls, 16 columns of about 3 um",
-        "xwpchb PCHB VSS cparasitic c=10f",
-        "xwlat LAT VSS cparasitic c=10f",
-        "xwwen WEN VSS cparasitic c=10f",
-    ]
+    return lines
 
 
 def array_ports():
@@ -169,8 +185,8 @@ def core():
         ".subckt koktail_core CLK CE WE A0 A1 A2 A3",
         f"+ {bus('DIN')}",
         f"+ {bus('DOUT')}",
-        "+ VDD VDDA VSS",
-        "xperiphery VDD VDDA VSS CLK CE WE A0 A1 A2 A3",
+        "+ VDD VDDA VSS VWL",
+        "xperiphery VDD VSS VWL CLK CE WE A0 A1 A2 A3",
         f"+ {bus('DIN')}",
         f"+ {bus('DOUT')}",
         *array_ports(),
@@ -197,7 +213,24 @@ def core_slice(name, words, reads=True):
     for bit in range(BITS):
         lines += [f"xw{net.lower()}{bit} {net}{bit} VSS cparasitic c={COLUMN_WIRE[net] + absent * share:g}f"
                   for net, share in ABSENT_CELL.items()]
-    return [*lines, "", *columns(reads), "", f".ends {name}", ""]
+    return [*lines, "", *columns(reads), "", *estimates(), "", f".ends {name}", ""]
+
+
+def wired_decoder():
+    """kt_rowdec for the block benches, flat, with the estimated wire of its shared lines and the VWL well."""
+    ports = [line for line in ROWDEC.read_text().split(".subckt kt_rowdec", 1)[1].splitlines()[1:] if line.startswith("+")]
+    return [
+        "* koktail row decoder for the block benches: kt_rowdec with estimated wire loads and the VWL well",
+        BANNER,
+        f".include {WELL}",
+        "",
+        ".subckt kt_rowdec_wired A0 A1 A2 A3 ACCR ACCW ASSIST",
+        *ports,
+        *decoder_body(),
+        *wire_loads(ROW_SIDE_WIRE),
+        well_junction(),
+        ".ends kt_rowdec_wired",
+    ]
 
 
 def slices():
@@ -207,6 +240,7 @@ def slices():
         "* A slice's benches address only its own rows.",
         "",
         f".include {FOLD}",
+        f".include {WELL}",
         ".include ../cells/kt_row_wired.spice",
         "",
         *core_slice("koktail_slice1", [0]),
@@ -220,3 +254,4 @@ def slices():
 if __name__ == "__main__":
     (HERE / "koktail_core.spice").write_text("\n".join(core()) + "\n")
     (HERE / "koktail_slices.spice").write_text("\n".join(slices()) + "\n")
+    (HERE / "kt_rowdec_wired.spice").write_text("\n".join(wired_decoder()) + "\n")

@@ -15,13 +15,13 @@ CYCLES = plan.cycles()
 
 
 def row_run(**changes):
-    return column.column_run(CYCLES, [plan.COLUMN], prefix="", **changes)
+    return column.column_run(CYCLES, plan.COLUMNS, **changes)
 
 
 def measure(waves):
     rises = access.clock_edges(waves, SUPPLY, CYCLES)
-    return (access.read_errors(waves, SUPPLY, rises, CYCLES, [plan.COLUMN]),
-            access.read_access(waves, SUPPLY, rises, CYCLES, [plan.COLUMN], "rwl"))
+    return (access.read_errors(waves, SUPPLY, rises, CYCLES, plan.COLUMNS),
+            access.read_access(waves, SUPPLY, rises, CYCLES, plan.COLUMNS, "xcore.rwl"))
 
 
 class ArrayRow(unittest.TestCase):
@@ -40,11 +40,12 @@ class ArrayRow(unittest.TestCase):
 
     def test_unwritten_bit_counted(self):
         for cycle in (2, 4):
-            self.assertEqual(measure(row_run(flipped=[(cycle, plan.COLUMN)]))[0], 1)
+            for bit in (0, 15):
+                self.assertEqual(measure(row_run(flipped=[(cycle, bit)]))[0], 1)
 
     def test_missing_output(self):
         waves = row_run()
-        del waves[f"v(dout{plan.COLUMN})"]
+        del waves["v(dout15)"]
         with self.assertRaises(wave.WaveError):
             measure(waves)
 

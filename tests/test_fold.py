@@ -120,6 +120,29 @@ class SliceDecoder(unittest.TestCase):
     def test_generated_files(self):
         self.assertEqual((ROOT / "netlist" / "koktail_slices.spice").read_text(), "\n".join(core.slices()) + "\n")
         self.assertEqual((ROOT / "netlist" / "koktail_core.spice").read_text(), "\n".join(core.core()) + "\n")
+        self.assertEqual((ROOT / "netlist" / "kt_rowdec_wired.spice").read_text(), "\n".join(core.wired_decoder()) + "\n")
+
+
+class Estimates(unittest.TestCase):
+    """Wire estimates and the well's junction sit in the bench netlists only, never in a cell that is drawn."""
+
+    def test_drawn_cells_hold_no_ideal_load(self):
+        for text in ("\n".join(core.core()), (ROOT / "cells" / "kt_rowdec.spice").read_text()):
+            self.assertNotIn("cparasitic", text)
+            self.assertNotIn("kt_vwl_well", text)
+
+    def test_every_slice_carries_the_estimates(self):
+        for name, words, reads in (("one", [0], True), ("two", [0, 1], True), ("write", [0], False)):
+            lines = core.core_slice(name, words, reads)
+            self.assertIn("xjvwl VWL VSS kt_vwl_well", lines)
+            for net in ("VWL", "WLREP", "ACCR", "PA0", "PB3", "PCHB", "LAT", "WEN"):
+                self.assertEqual(sum(line.startswith(f"xw{net.lower()} {net} VSS cparasitic") for line in lines), 1, net)
+
+    def test_the_block_benches_decoder(self):
+        lines = core.wired_decoder()
+        self.assertIn("+ WLREP VWL VDD VSS", lines)
+        self.assertIn("xjvwl VWL VSS kt_vwl_well", lines)
+        self.assertEqual(sum("cparasitic" in line for line in lines), len(core.ROW_SIDE_WIRE))
 
 
 class ColumnSlice(unittest.TestCase):

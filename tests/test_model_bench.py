@@ -416,6 +416,14 @@ class Netlist(unittest.TestCase):
         with self.assertRaises(bench.BenchError):
             bench.array_is_flat(".subckt kt_row WBL0 VSS\n.ends\n")
 
+    def test_periphery_extracted_or_schematic(self):
+        extracted = ".subckt koktail_periphery VDD VSS\nX0 accr xphase_clki VSS VSS sg13_lv_nmos\n.ends koktail_periphery\n"
+        schematic = ".subckt koktail_periphery VDD VSS\nxphase CLK CE WE WLREP ACCR ACCW ASSIST PCHB LAT WEN VDD VSS kt_phase\n.ends\n"
+        self.assertTrue(bench.periphery_is_extracted(extracted))
+        self.assertFalse(bench.periphery_is_extracted(schematic))
+        with self.assertRaises(bench.BenchError):
+            bench.periphery_is_extracted(".subckt kt_array WBL0 VSS\n.ends\n")
+
 
 class Command(unittest.TestCase):
     def test_missing_environment_fails(self):

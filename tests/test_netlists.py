@@ -14,8 +14,9 @@ LEAVES = {
     "kt_wdrv": "DIN WEN WBL VDD VSS",
 }
 ABOVE = ["cells/kt_row.spice", "cells/kt_row_wired.spice", "cells/kt_array.spice", "cells/kt_rowdec.spice", "netlist/koktail_core.spice",
-         "netlist/koktail_slices.spice", "netlist/koktail_columns.spice"]
-KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
+         "netlist/koktail_slices.spice", "netlist/koktail_columns.spice", "netlist/kt_rowdec_wired.spice",
+         "netlist/kt_vwl_well.spice"]
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "ddnwpsub"}
 WIRE = "cparasitic"
 
 

@@ -6,7 +6,8 @@ import unittest
 from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
-POSTS = ["pattern_post.py", "boost_peak_post.py", "read_access_post.py", "write_time_post.py", "retention_post.py", "hold_current_post.py"]
+POSTS = ["pattern_post.py", "boost_peak_post.py", "read_access_post.py", "write_time_post.py", "retention_post.py", "hold_current_post.py",
+         "retention_current_post.py"]
 
 
 class MissingRun(unittest.TestCase):

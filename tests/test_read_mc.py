@@ -176,7 +176,7 @@ class Generated(unittest.TestCase):
         path = HERE.parent / "netlist" / "koktail_columns.spice"
         self.assertEqual(path.read_text(), "\n".join(column.netlist()) + "\n")
         cells = netlists.subcircuits(path)
-        own = set(netlists.LEAVES) | netlists.BUILT | set(cells)
+        own = set(netlists.LEAVES) | netlists.BUILT | set(cells) | set(netlists.subcircuits(HERE.parent / "netlist" / "kt_vwl_well.spice"))
         for name, (_, elements) in cells.items():
             for words in elements:
                 used = netlists.model(words)
