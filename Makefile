@@ -166,7 +166,9 @@ HOLD_TEMPERATURES := -40,0,27,55,85
 RETENTION_LEVELS := 0.85,0.7,0.6,0.5,0.4,0.35,0.3,0.25,0.225,0.2,0.175,0.15,0.1
 SWEEP_TIME := /usr/bin/time -f '\# CPU time %U s user, %S s system, %e s elapsed'
 SWEEP_NETLIST = cells=(build/plots_work/$(1)/spec/*/*/cells.spice); \
-	echo "\# netlist: $$(grep -l 'kt_array, extracted by Magic' "$${cells[@]}" | wc -l) of $$(ls "$${cells[@]}" | wc -l) runs with the extracted kt_array" >> runs/$(1).txt
+	for cell in kt_array koktail_periphery; do \
+		echo "\# netlist: $$(grep -l "$$cell, extracted by Magic" "$${cells[@]}" | wc -l) of $$(ls "$${cells[@]}" | wc -l) runs with the extracted $$cell"; \
+	done >> runs/$(1).txt
 
 hold-temperature: netlists layout
 	@mkdir -p runs

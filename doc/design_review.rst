@@ -7,9 +7,8 @@ on the plan, with what was changed and where the project checks it now. A second
 added the cases C1 to C3, and a reading of the plan for the drawn array, the model and the logic,
 with the first cut measured at the crossings of the ranges, added R10 to R17. A third reading, of the
 released figures, signoff's reports and the CPU table, and of the plan for the drawn periphery and the
-second bank, added R18 to R30. Every fix up to R22, and R27 and R30, is built, and each row names the
-check that covers it. R23 to R26, R28 and R29 belong to the drawn periphery and the second bank, which
-are not built yet, and their rows say so.
+second bank, added R18 to R30. Every fix but R28 is built, and each row names the check that covers
+it. R28 belongs to the second bank, which is not built yet; the floorplan leaves room for it.
 
 .. list-table::
    :header-rows: 1
@@ -250,31 +249,37 @@ are not built yet, and their rows say so.
      - A listed, drawn koktail_core at the top of a whole-core deck would hide kt_array from the
        locked rows that name it, and those rows would give no value.
      - serious
-     - The periphery is to be drawn as its own listed cell, koktail_periphery, beside kt_array at the
-       top of every whole-core deck, and the assembled core judged only in its own configuration.
-     - Not built yet: the periphery has no layout.
+     - The periphery is drawn as its own listed cell, koktail_periphery, beside kt_array at the top of
+       every whole-core deck, and the assembled core is judged only in signoff/koktail_core.toml.
+     - signoff/koktail.toml lists both with their layouts; the rows pattern, read_access and
+       hold_current and the model's reference run on both extracted.
    * - R24
      - WWL and RWL end on Metal2 at the last column and TAIL enters the tail on a Metal1 stub, so a
        driver column placed beside the array meets none of the 48 lines.
      - serious
-     - WWL and RWL are to be carried through the tail on Metal2 and TAIL brought out on Metal2.
-     - Not built yet: the core's LVS, once the periphery is drawn.
+     - WWL and RWL are carried through the tail on Metal2 and TAIL is brought out on Metal2, all
+       ending at x = 63.30 um, where the driver column abuts.
+     - The LVS of koktail_core (signoff/koktail_core.toml) and of kt_array (signoff/kt_array.toml).
    * - R25
      - The n-well of the WWL drivers' PMOS on the boosted rail VWL adds about 31 fF that neither the
        schematic nor Magic's extraction holds. The write margin of 40 mismatch runs at ss_cold would
        fall from about 35 to 15 mV.
      - serious
-     - Benches that hold the boost are to add the well's junction from its drawn area and perimeter,
-       and the MIM is to be resized.
-     - Not built yet: the drivers have no layout.
+     - Benches that hold the boost add the well's junction to VWL from the drawn wells' area and
+       perimeter (netlist/kt_vwl_well.spice, about 42 fF with the boost's own well), and the MIM is
+       now 5.1 um a side, which brings the boost back with the drawn wiring too (doc/design_notes.md,
+       Periphery layout).
+     - Rows write_time_mc, pattern_boost_peak and crossing_boost_peak, with the well in place, and
+       ``make write-time-sf`` (runs/write_time_sf_cold.txt).
    * - R26
      - The row periphery bench reads the boost peak 42 mV below the whole pattern at ss, 1.32 V,
        -40 C with the MIM at wcs.
      - minor
      - The crossing's peak comes from a short whole-core write bench (boost_peak), not from
        row_periph. The whole pattern at the crossings stays a recorded make target.
-     - Row crossing_boost_peak of signoff/koktail_crossings.toml, and ``make crossings-pattern``
-       (runs/crossings-pattern.txt). The drawn-periphery part of this finding is not built yet.
+     - Row crossing_boost_peak of signoff/koktail_crossings.toml on the extracted array and
+       periphery, and ``make crossings-pattern`` (runs/crossings-pattern.txt, made before the
+       periphery was drawn).
    * - R27
      - With the controller clocked by its own digital source, the core's inputs could arrive about
        0.1 ns before T_ARR after the buffered CLK, so pattern_input_margin would read optimistic.
@@ -291,8 +296,10 @@ are not built yet, and their rows say so.
      - The estimated wire loads inside kt_rowdec.spice and koktail_core.spice are ideal capacitors,
        which fail the LVS of a drawn cell.
      - minor
-     - The estimates are to move into the benches that need them once the periphery is drawn.
-     - Not built yet: the core's LVS.
+     - The estimates left kt_rowdec.spice and koktail_core.spice. The bench netlists (the slices,
+       kt_rowdec_wired for the block benches) carry them, with the drawn periphery's extracted wiring.
+     - The LVS of koktail_periphery and koktail_core, and tests/test_fold.py, which fails on an ideal
+       load in either netlist.
    * - R30
      - When a read of a 1 follows a 1, the output latch opens while RL is still precharged, and DOUT
        falls for about 0.3 ns at ss_cold before it returns high.

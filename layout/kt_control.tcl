@@ -174,6 +174,28 @@ set boost_row [list \
 
 set rows [list $boost_row $predec_rows $phase_b $phase_a]
 
+# Metal2 track of each net in the row channels
+# replica wordline and kt_boost
+set tracks(0) {
+    WLREP 0 REPB 1 ACCR 2 ACCW 3 ASSIST 0 ASD1 1 ASD2 2 ASD3 1 ASD4 3 KICKB 1 KICK 3 SWON 4
+    VDD 0 SG 1
+}
+# predecoders
+set tracks(1) {
+    A0 0 LAB0 1 LAB1 2 A1 3 LAN0 4 PA0 5 LAN1 6 PA1 2 LAN2 4 PA2 1 LAN3 2 PA3 0
+    A2 0 HAB0 1 HAB1 2 A3 3 HAN0 4 PB0 5 HAN1 6 PB1 2 HAN2 4 PB2 1 HAN3 1 PB3 0
+}
+# kt_phase outputs
+set tracks(2) {
+    LAT 0 WEN 1 ACCRB 2 CLKD 3 ACCR 4 CLKI 5 ACCW 6 CER 7 ACCWB 4 CLKL 2 CEW 2 WLREP 3
+    WLOFF 4 WLON 6 WLHIB 4 WLHI 3 ASSISTB 4 ASSIST 3 LATB 8 WENB 9 EN1 3
+}
+# kt_phase clock, delay line and cycle type
+set tracks(3) {
+    PCHB 0 CLK 1 CLKB 2 CLKI 1 DL1 2 CLKD 3 CLKL 4 DL3 2 DL4 4 DL5 2 DL6 4 DL7 2 WE 2 WEB 3
+    CERB 4 CE 5 CER 3 CEWB 3 CEW 2 WLON 2 WLD1 3 WLD2 2 WLD3 3 WLD4 2 PCHBB 3 PP 6
+}
+
 # placement
 # Each row is laid out along x in its own frame, VSS rail at y = 0 and VDD rail at y = height.
 proc mergeable {last first} {
@@ -303,11 +325,11 @@ proc riser_x {net} {
     return [lindex [riser_xs $net] 0]
 }
 
-# channel tracks, filled from the left, one net a track at a time
+# channel tracks
 proc assign_tracks {row} {
-    global terminals track above left_row left_jog reached
+    global terminals track above left_row left_jog reached tracks
     array unset track $row,*
-    set spans {}
+    set bad 0
     foreach net [row_nets $row] {
         set xs {}
         set kinds {}
@@ -331,33 +353,49 @@ proc assign_tracks {row} {
             continue
         }
         set low [lindex $xs 0]
-        lappend spans [list $net $low [expr {max([lindex $xs end], $low + 0.43)}]]
+        set extent($net) [list $low [expr {max([lindex $xs end], $low + 0.43)}]]
+        if {![dict exists $tracks($row) $net]} {
+            puts "kt_control: net $net has no track in row $row"
+            set bad 1
+            continue
+        }
+        set track($row,$net) [dict get $tracks($row) $net]
     }
-    set ends {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net low high
-        set index 0
-        while {$index < [llength $ends] && [lindex $ends $index] + 0.5 > $low} { incr index }
-        if {$index == [llength $ends]} { lappend ends $high } else { lset ends $index $high }
-        set track($row,$net) $index
-        set extent($net) [list $low $high]
+
+    set count 0
+    foreach {net index} $tracks($row) {
+        if {![info exists extent($net)]} {
+            puts "kt_control: row $row has no net $net for its track $index"
+            set bad 1
+        }
+        set count [expr {max($count, $index + 1)}]
     }
-    # A P contact over an N contact of another net needs its track two above, so that the
-    # two stubs stay apart in the column.
-    set count [llength $ends]
-    set moved 1
-    while {$moved} {
-        set moved 0
-        foreach pair $above($row) {
-            lassign $pair p n
-            if {$track($row,$p) < $track($row,$n) + 2} {
-                set count [expr {max($count, $track($row,$n) + 2)}]
-                set track($row,$p) $count
-                incr count
-                set moved 1
+
+    # nets sharing a track
+    foreach a [array names extent] {
+        foreach b [array names extent] {
+            if {$a eq $b || ![info exists track($row,$a)] || ![info exists track($row,$b)]} continue
+            if {$track($row,$a) != $track($row,$b)} continue
+            lassign $extent($a) low_a high_a
+            lassign $extent($b) low_b high_b
+            if {$low_a <= $low_b && $high_a + 0.5 > $low_b} {
+                puts "kt_control: nets $a and $b overlap on track $track($row,$a) of row $row"
+                set bad 1
             }
         }
     }
+
+    # A P contact over an N contact of another net needs its track two above, so that the
+    # two stubs stay apart in the column.
+    foreach pair $above($row) {
+        lassign $pair p n
+        if {[info exists track($row,$p)] && [info exists track($row,$n)] \
+            && $track($row,$p) < $track($row,$n) + 2} {
+            puts "kt_control: $p in row $row needs a track two above $n"
+            set bad 1
+        }
+    }
+    if {$bad} { exit 1 }
     return [list $count [array get extent]]
 }
 

@@ -36,7 +36,12 @@ hold_current bench as CI (runs/hold_temperature.txt), and gives the same figures
 
 ## Pins
 
-### Core (netlist/koktail_core.spice)
+### Core (netlist/koktail_core.spice, layout/koktail_core.tcl)
+
+The pins sit on metal at the core's outer edges: DIN on Metal2 and DOUT on Metal3 under each column
+(DIN0 at x = 1.87 um, DOUT0 at x = 3.00 um, a 3.56 um pitch), CLK, CE, WE and A on Metal3 under the
+control block, VDD and VSS on Metal1 and VDDA on Metal2 at the array's own rails. The LEF written
+from the drawn core (build/lef/koktail_core.lef) gives every pin's rectangle.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -49,6 +54,7 @@ hold_current bench as CI (runs/hold_temperature.txt), and gives the same figures
 | VDD | supply | periphery supply, 1.08 to 1.32 V |
 | VDDA | supply | array supply, equal to VDD for an access, down to the retention level in standby |
 | VSS | ground | |
+| VWL | analog | the boosted wordline rail, inside the core; leave it unconnected. It is a pin so that a testbench can add the n-well junction that extraction leaves out (netlist/kt_vwl_well.spice) |
 
 ### Controller and self-test (rtl/kt_ctrl.sv)
 
@@ -290,6 +296,40 @@ Against temperature, from `make hold-temperature` (runs/hold_temperature.txt, ex
 tt is at 1.2 V and ff at 1.32 V. The specification's limits are 150 nA on VDDA at tt and 27 C and 4 uA at
 ff and 85 C. At tt and 85 C, a condition that no limit names, the array draws 148.5 nA.
 
+### Retention current
+
+What a user pays in retention: the idle core (clock low, CE low) with VDD at the corner's supply and
+VDDA lowered to a retention level, the larger of an all-0 and an all-1 array in each column (bench
+retention_current on the extracted array and periphery, `make retention-current`,
+runs/retention_current.txt).
+
+| Corner | VDDA (V) | VDDA current (nA) | VDD current (nA) | Both rails (nA) |
+|---|---|---|---|---|
+| tt (1.2 V, 27 C) | 0.85 | 9.19 | 20.2 | 28.3 |
+| tt | 0.7 | 8.67 | 20.2 | 27.8 |
+| tt | 0.5 | 8.03 | 20.2 | 27.1 |
+| ff_hot (1.32 V, 85 C) | 0.85 | 1341 | 1330 | 2631 |
+| ff_hot | 0.7 | 1285 | 1330 | 2574 |
+| ff_hot | 0.5 | 1200 | 1330 | 2490 |
+
+At tt the array draws 17.7 nA at 1.2 V (hold_current) and 9.19 nA at 0.85 V, and little less below
+that. The periphery's VDD current does not depend on VDDA and is most of the total at every level. Block
+by block, from the blocks alone on their own supplies (bench retention_blocks, schematic, the same
+record):
+
+| Block | tt (nA) | ff_hot (nA) |
+|---|---|---|
+| 16 wordline drivers (with VWL) | 6.54 | 366 |
+| 16 column slices (all 0; all 1) | 6.12; 4.99 | 440; 399 |
+| kt_phase | 3.10 | 159 |
+| two predecoders | 1.85 | 85.7 |
+| kt_boost | 0.58 | 31.2 |
+| replica wordline | 0.25 | 16.1 |
+| sum (all 0) | 18.4 | 1098 |
+
+The rest of the core's VDD current is drawn by the array's own row tails (the lift devices on VDD),
+2.46 nA at tt in the same record.
+
 ## Plots
 
 ![Write and read at ss_cold](datasheet_waveforms.png)
@@ -303,6 +343,11 @@ above VDD, TAIL falls and VT lifts, and Q flips. The read discharges RL and DOUT
 
 ![Retention errors against VDDA](datasheet_retention.png)
 
+![Layout of the core](koktail_core_layout.png)
+
+The core, 100.73 x 77.05 um: the array at the top left, the wordline drivers at its right, the column
+slices under it and the control block in the corner (Metal4 not shown).
+
 ![Layout of the array](kt_array_layout.png)
 
 doc/plots.py draws the first three (`make plots`) from the records named in their captions. The hold
@@ -314,19 +359,20 @@ current comes from `make hold-temperature` and the retention errors from `make r
 |---|---|
 | leaf schematics (xschem) | cells/*.sch |
 | SPICE netlists above them (row, array, row decoder, core) | cells/*.spice, netlist/*.spice |
-| array layout (Magic Tcl, array only) | layout/kt_array.tcl |
+| layout (Magic Tcl): the array, the wordline drivers, the column slice, the control block, the periphery and the core | layout/kt_array.tcl, layout/kt_wldrv.tcl, layout/kt_column.tcl, layout/kt_control.tcl, layout/koktail_periphery.tcl, layout/koktail_core.tcl |
+| GDS of the core, written at build time (`make layout`) | build/gds/koktail_core.gds |
+| abstract (LEF, CLASS BLOCK), written by Magic from the drawn core at build time | build/lef/koktail_core.lef |
 | timed model (SystemVerilog) and its parameters at five corners | model/koktail_model.sv, model/params/*.svh |
 | controller and self-test (SystemVerilog) | rtl/kt_ctrl.sv, rtl/kt_bist.sv |
 | flow set-up for the controller | flow/ |
 
-The periphery has no layout, and there is no Liberty or LEF view of the macro.
+There is no Liberty view of the macro; its timing is in the SystemVerilog model. No GDS or LEF is
+committed: `make layout` writes both from the scripts.
 
 ## Not measured
 
 - Noise. The sense stage switches on a read-line swing of hundreds of millivolts, and no .noise
   estimate was made.
-- The periphery's layout. Only the array is drawn, so the periphery runs as schematics with estimated
-  wire loads, and its area is not known.
 - Dynamic current and energy of a read or a write.
 - Power-up. The array powers up with unknown data, and the behaviour during supply ramps was not
   simulated.

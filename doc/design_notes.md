@@ -247,6 +247,80 @@ Inside koktail_core the `.ic` lines stayed unmapped and ngspice stopped. The who
 place the periphery (koktail_periphery) and the array side by side at the top of the deck.
 koktail_core still joins the two for a user of the netlist.
 
+## Periphery layout
+
+The periphery is drawn in three blocks around the array and joined by koktail_periphery, all in the
+array's coordinates. kt_rowdrv (layout/kt_wldrv.tcl) stacks sixteen kt_wldrv at the 2.26 um row pitch,
+mirrored like the rows, 24.42 um wide from x = 63.30 um. kt_columns (layout/kt_column.tcl) places sixteen
+3.56 um column slices of 15.15 um under the array. kt_control (layout/kt_control.tcl, 38.23 x 29.39 um)
+holds kt_phase, both predecoders, kt_boost with its MIM and the replica wordline in four rows of gates,
+under the driver column. koktail_periphery.tcl draws fourteen Metal4 tracks between the driver column
+and the control block, five Metal3 jogs from the column lines to the control block's left edge, the
+replica wire (one row of Metal2 under the array's bottom edge) and two taps onto the array's own VSS
+and VDD rails. The core (layout/koktail_core.tcl) only places the two and adds its pins, and is
+100.73 x 77.05 um, 7761 um2. Every block passed the kit's DRC and LVS alone while it was drawn, and
+signoff/koktail_core.toml checks the assembled core.
+
+**The drivers could not meet the array.** WWL and RWL ended at the last column on Metal2, and TAIL
+entered the tail on a short Metal1 stub, so a driver beside the tail reached none of the 48 lines (R24).
+The tail now carries WWL and RWL on Metal2 to x = 63.30 um, and brings TAIL out on a free Metal2 track
+at 0.70 to 0.90 um of the row, where kt_rowdrv's lines abut.
+
+**A block read back from GDS failed the kit's DRC.** Magic rebuilds the implants and the thick-oxide
+marker of a cell that it reads from GDS, and the array's tail came out with pSD and NW errors. The
+periphery and core scripts read their blocks with `gds readonly true`, which writes them back as drawn.
+Magic's own DRC still flags the tail of a read-back array, so the core script does not run it. The
+blocks are checked by their own scripts, and the kit's deck checks the core.
+
+**Magic's MIM check flags the top plate's own strap.** Magic reports MIM.e where TopMetal1 leaves the
+MIM, even on a bare test capacitor with its strap. The kit's KLayout deck, which signoff runs, passes
+the same geometry, so the control block and the periphery leave that one rule out of their Magic count.
+
+**The drawn wire loads are three to five times the estimates.** From `signoff extract
+signoff/koktail.toml koktail_periphery` on 71f0574, with the wire's coupling to other lines counted as
+to ground (most of it goes to lines that stay still while the line switches):
+
+| Net | Estimate (fF) | To VDD and VSS (fF) | All wiring (fF) |
+|---|---|---|---|
+| VWL | 6 | 15.7 | 54.9 |
+| WLREP | 9 | 9.4 | 19.9 |
+| ACCR, ACCW, ASSIST | 6 | 6.5 to 14.5 | 23.5 to 31.4 |
+| PA0 to PA3, PB0 to PB3 | 6 | 3.5 to 7.0 | 24.4 to 31.8 |
+| PCHB, LAT, WEN | 10 | 10.8 to 15.0 | 34.2 to 43.9 |
+| WWL, RWL, TAIL inside the driver, row 0 | | 0.4, 0.6, 1.1 | 4.8, 1.2, 7.1 |
+| WBL, RL inside the column slice, bit 0 | | 2.0, 0.4 | 4.1, 2.5 |
+
+The predecoded lines and the enables run the height of the driver column as Metal3 at a 0.6 um pitch,
+so most of their load is coupling to each other. VWL couples to the TAIL and WWL tracks that pass under
+it in every row. The estimates now carry the "all wiring" figures (netlist/gen_core.py), in the slices,
+the column slice, kt_rowdec_wired for the block benches, and the column controls of row_periph and the
+model's read path. The whole-core benches simulate the extracted periphery itself.
+
+**The drawn VWL took 87 mV of the boost.** The boost's share is set by the MIM against everything on
+VWL. The drawn wells of the drivers' WWL PMOS (one 3.27 x 37.16 um stripe, 121.5 um2 and 80.9 um) and of
+the boost's switch (5.73 x 3.18 um, 18.2 um2 and 17.8 um) add about 42 fF of junction at 1.08 V
+(ddnwpsub, ab = 139.7 pm2, pb = 98.7 um, netlist/kt_vwl_well.spice), which Magic does not extract (R25),
+and the wiring adds about 49 fF more than its estimate. In row_periph at ss_cold the boosted WWL peaked
+at 1.2584 V before the periphery was drawn (on 4b4f208), 1.2134 V with a 35 fF well alone, and 1.1716 V
+with the drawn wiring and wells. One point of the boost is worth about 11 mV of the write margin at
+ss_cold (Write-margin study). The MIM was resized until the peak came back:
+
+| MIM side (um) | WWL peak, row_periph at ss_cold (V) |
+|---|---|
+| 3.7 | 1.1716 |
+| 4.4 | 1.2142 |
+| 4.8 | 1.2398 |
+| 5.1 | 1.2594 |
+| 5.2 | 1.2660 |
+
+The MIM is now 5.1 x 5.1 um (about 40 fF). With it, ones written over zeros on the whole core, the
+array and periphery extracted and the well in place, peak at 1.578 V at ss, 1.32 V, -40 C and 1.5755 V
+at fs, 1.32 V, 85 C with the MIM at wcs (boost_peak, `signoff sim signoff/koktail_crossings.toml
+boost_peak` on 71f0574), against 1.5965 and 1.596 V before. The well loads VWL less at the peak, where
+its junction is reverse biased harder, and the extracted coupling to the selected row's own WWL rises
+with VWL. The write-time walk at ss_cold without mismatch wrote in 1.386 ns (1.254 ns before), since the
+heavier predecoded lines and enables slow the wordline itself.
+
 ## Benches and measurements
 
 **The raw file's variable count was read from the wrong line.** Splitting the header at
