@@ -10,10 +10,7 @@ set column_bottom -15.15
 set control_bottom {CLK 63.90 A0 66.00 A1 66.80 WE 78.50 CE 79.50 A2 83.00 A3 83.50}
 set control_low -40.39
 
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
+source layout/common.tcl
 
 # a pin: metal, its label and its port, in the order of the core's subcircuit
 set order 0
@@ -24,18 +21,6 @@ proc pin {name layer x1 y1 x2 y2 class {use signal}} {
     port make [incr order]
     port class $class
     port use $use
-}
-
-# an inner net that a testbench probes or sets, labelled so that it keeps its name
-proc probe {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-}
-
-proc row_y {word y} {
-    global height
-    if {$word % 2} { return [expr {($word + 1) * $height - $y}] }
-    return [expr {$word * $height + $y}]
 }
 
 drc off
@@ -71,18 +56,18 @@ pin VSS m1 -1.50 -0.08 -1.20 0.08 inout ground
 # the boosted wordline rail, brought out only for the n-well junction that simulation adds to it
 pin VWL m4 97.10 -7.90 97.30 -6.70 inout
 
-# inner nets that the core's testbench probes or sets
+# inner nets that the core's testbench probes or sets, labelled so that they keep their names
 for {set word 0} {$word < $words} {incr word} {
     foreach {name low high} {WWL 1.12 1.33 RWL 1.76 1.97} {
         set y1 [row_y $word $low]
         set y2 [row_y $word $high]
-        probe $name$word m2 63.30 [expr {min($y1, $y2)}] 63.50 [expr {max($y1, $y2)}]
+        tag $name$word m2 63.30 [expr {min($y1, $y2)}] 63.50 [expr {max($y1, $y2)}]
     }
     set y1 [row_y $word 0.94]
     set y2 [row_y $word 1.10]
     for {set bit 0} {$bit < $bits} {incr bit} {
         set x [expr {$bit * $width}]
-        probe xarray_xr${word}_xc${bit}_Q m1 [expr {$x + 0.69}] [expr {min($y1, $y2)}] [expr {$x + 0.85}] [expr {max($y1, $y2)}]
+        tag xarray_xr${word}_xc${bit}_Q m1 [expr {$x + 0.69}] [expr {min($y1, $y2)}] [expr {$x + 0.85}] [expr {max($y1, $y2)}]
     }
 }
 

@@ -49,16 +49,7 @@ set replica_y -0.65
 set vss_tap {57.25 57.55}
 set vdd_tap {62.76 63.06}
 
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc tag {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-}
+source layout/common.tcl
 
 # a 0.2 um via at a point; where lines of both metals end on it, each runs 0.05 um past it
 proc cut {layer x y} {
@@ -82,7 +73,8 @@ proc field {records name {index 1}} {
     return [lindex $records [expr {[lsearch -exact $records $name] + $index}]]
 }
 
-proc place {cell x y} {
+# a block with its own origin at a point
+proc put {cell x y} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     getcell $cell child 0 0
 }
@@ -97,9 +89,9 @@ gds read build/gds/kt_control.gds
 load koktail_periphery
 
 # blocks
-place kt_columns 0 0
-place kt_rowdrv $driver_x 0
-place kt_control $control_x $control_y
+put kt_columns 0 0
+put kt_rowdrv $driver_x 0
+put kt_control $control_x $control_y
 
 # driver column to control block
 foreach {net top height} $tracks {
@@ -194,19 +186,9 @@ foreach net {VWL VDD VSS} {
 }
 
 # checks and output
+# the control block's MIM strap, which Magic's MIM.e check misreads (layout/kt_control.tcl)
 select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors 0
-foreach {why boxes} [drc listall why] {
-    puts "drc: $why ([llength $boxes])"
-    foreach area [lrange $boxes 0 2] { puts "     $area" }
-    # the control block's MIM strap, which Magic's MIM.e check misreads (layout/kt_control.tcl)
-    if {![string match "*(MIM.e)*" $why]} { incr errors [llength $boxes] }
-}
-puts "koktail_periphery: $errors Magic DRC errors"
+set errors [drc_errors koktail_periphery {MIM.e}]
 
 file mkdir build/gds
 gds write build/gds/koktail_periphery.gds

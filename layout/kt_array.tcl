@@ -5,36 +5,7 @@ set bits 16
 set width 3.56
 set height 2.26
 
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc tag {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-}
-
-proc place {cell x y flip} {
-    # getcell puts the lower left corner of the (flipped) bounding box at the box
-    global bounds
-    set low [lindex $bounds($cell) 1]
-    set high [lindex $bounds($cell) 3]
-    if {$flip} {
-        box [format %.3fum $x] [format %.3fum [expr {$y - $high}]] [format %.3fum $x] [format %.3fum [expr {$y - $high}]]
-        getcell $cell v
-    } else {
-        box [format %.3fum $x] [format %.3fum [expr {$y + $low}]] [format %.3fum $x] [format %.3fum [expr {$y + $low}]]
-        getcell $cell
-    }
-}
-
-# y of a cell coordinate in a given row, odd rows being mirrored
-proc row_y {word y} {
-    global height
-    if {$word % 2} { return [expr {($word + 1) * $height - $y}] }
-    return [expr {$word * $height + $y}]
-}
+source layout/common.tcl
 
 drc off
 snap internal
@@ -260,18 +231,7 @@ for {set word 0} {$word < $words} {incr word} {
 
 # checks and output
 select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-set errors [drc list count total]
-set listed 0
-foreach {why boxes} [drc listall why] {
-    puts "drc: $why ([llength $boxes])"
-    incr listed [llength $boxes]
-}
-if {$errors eq ""} { set errors $listed }
-puts "kt_array: $errors Magic DRC errors"
+set errors [drc_errors kt_array]
 
 file mkdir build/gds
 gds write build/gds/kt_array.gds

@@ -18,6 +18,8 @@ set bottom -15.15
 # label of the sense latch's DOUTB, as the flattened periphery names it
 set doutb_label {xsense%d_DOUTB}
 
+source layout/common.tcl
+
 # y offset of the section being drawn
 set base 0
 
@@ -25,11 +27,6 @@ proc rect {layer x1 y1 x2 y2} {
     global base
     box [format %.3fum $x1] [format %.3fum [expr {$y1 + $base}]] [format %.3fum $x2] [format %.3fum [expr {$y2 + $base}]]
     paint $layer
-}
-
-proc tag {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
 }
 
 # a 0.16 um contact or a 0.2 um via, by its lower left corner
@@ -370,20 +367,7 @@ for {set bit 0} {$bit < $bits} {incr bit} {
 set failed 0
 foreach cell {kt_column kt_columns} {
     load $cell
-    select top cell
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    set listed 0
-    foreach {why boxes} [drc listall why] {
-        puts "drc: $why ([llength $boxes])"
-        incr listed [llength $boxes]
-    }
-    if {$errors eq ""} { set errors $listed }
-    puts "$cell: $errors Magic DRC errors"
-    if {$errors != 0} { set failed 1 }
+    if {[drc_errors $cell] != 0} { set failed 1 }
 }
 
 file mkdir build/gds

@@ -32,22 +32,10 @@ set row_start 2.60
 set diff_inset 0.48
 set top_rail -0.50
 
+source layout/common.tcl
+
 proc on_grid {value} {
     return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set xa [on_grid [expr {min($x1, $x2)}]]
-    set xb [on_grid [expr {max($x1, $x2)}]]
-    set ya [on_grid [expr {min($y1, $y2)}]]
-    set yb [on_grid [expr {max($y1, $y2)}]]
-    box [format %.3fum $xa] [format %.3fum $ya] [format %.3fum $xb] [format %.3fum $yb]
-    paint $layer
-}
-
-proc tag {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
 }
 
 # gates
@@ -722,20 +710,10 @@ puts [format "VWL well: %.3f x %.3f um, area %.3f um2, perimeter %.3f um" $well_
 puts [format "MIM: %.2f um side, %.3f um2" $mim_side [expr {$mim_side * $mim_side}]]
 
 # checks and output
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
 # Magic's MIM.e check does not follow TopMetal1 out of the MIM contact, so it flags the
 # top plate's own strap. The kit's KLayout deck checks MIM.e properly, so we skip it here.
-set errors 0
-foreach {why boxes} [drc listall why] {
-    puts "drc: $why ([llength $boxes])"
-    foreach area [lrange $boxes 0 2] { puts "     $area" }
-    if {![string match "*(MIM.e)*" $why]} { incr errors [llength $boxes] }
-}
-puts "kt_control: $errors Magic DRC errors"
+select top cell
+set errors [drc_errors kt_control {MIM.e}]
 
 file mkdir build/gds
 gds write build/gds/kt_control.gds

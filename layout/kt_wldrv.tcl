@@ -22,38 +22,7 @@ set words 16
 set height 2.26
 set bottom -0.60
 
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc tag {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-}
-
-proc place {cell x y flip} {
-    # getcell puts the lower left corner of the (flipped) bounding box at the box
-    global bounds
-    set low [lindex $bounds($cell) 1]
-    set high [lindex $bounds($cell) 3]
-    set left [lindex $bounds($cell) 0]
-    set x [expr {$x + $left}]
-    if {$flip} {
-        box [format %.3fum $x] [format %.3fum [expr {$y - $high}]] [format %.3fum $x] [format %.3fum [expr {$y - $high}]]
-        getcell $cell v
-    } else {
-        box [format %.3fum $x] [format %.3fum [expr {$y + $low}]] [format %.3fum $x] [format %.3fum [expr {$y + $low}]]
-        getcell $cell
-    }
-}
-
-# y of a cell coordinate in a given row, odd rows being mirrored
-proc row_y {word y} {
-    global height
-    if {$word % 2} { return [expr {($word + 1) * $height - $y}] }
-    return [expr {$word * $height + $y}]
-}
+source layout/common.tcl
 
 # one contact row across a strip: 0.16 um cuts at a 0.34 um pitch, centred
 proc cuts {type x1 x2 y} {
@@ -361,21 +330,7 @@ for {set word 0} {$word < $words} {incr word} {
 set failed 0
 foreach cell {kt_wldrv kt_rowdrv} {
     load $cell
-    select top cell
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    set listed 0
-    foreach {why boxes} [drc listall why] {
-        puts "drc: $why ([llength $boxes])"
-        foreach b [lrange $boxes 0 3] { puts "    at $b" }
-        incr listed [llength $boxes]
-    }
-    if {$errors eq ""} { set errors $listed }
-    puts "$cell: $errors Magic DRC errors"
-    if {$errors != 0} { set failed 1 }
+    if {[drc_errors $cell] != 0} { set failed 1 }
 }
 
 file mkdir build/gds

@@ -29,6 +29,24 @@ VDD by a MIM capacitor, since a single NMOS cannot pass a high enough 1 at the s
            16 x kt_wdrv (DIN -> WBL)   16 x kt_precharge (RL)   16 x kt_sense (RL -> SO -> DOUT)
 ```
 
+Every block is drawn. The core (layout/koktail_core.tcl, 100.73 x 77.05 um, doc/koktail_core_layout.png)
+is the array and koktail_periphery placed so that they abut:
+
+```
+   +-------------------------------+-----------+
+   | kt_array (kt_array.tcl)       | kt_rowdrv |   16 x kt_wldrv: RWL, WWL and TAIL
+   | 16 x 16 cells, 3.56 x 2.26 um | (kt_wldrv |   drivers, one a row, their WWL PMOS
+   | tails at the right end        |  .tcl)    |   in an n-well on VWL
+   +-------------------------------+-----+-----+
+   | kt_columns (kt_column.tcl)    |     | kt_control (kt_control.tcl):
+   | 16 x precharge, keeper, sense,|     | kt_phase, two kt_predec, kt_boost
+   | latch and write driver        |     | with its MIM, the replica wordline
+   +-------------------------------+     +-----------------------------------
+```
+
+koktail_periphery (layout/koktail_periphery.tcl) holds the three blocks of the periphery and the straps
+between them.
+
 ## Results
 
 The array is drawn (layout/kt_array.tcl, 2408 um2, doc/kt_array_layout.png) and clean in the kit's
@@ -152,21 +170,22 @@ make pattern
 make test
 ```
 
-`make pattern` netlists the leaf cells, draws the array with Magic and extracts it, compiles the
-controller for ngspice (`make cosim`), then simulates both parts of the pattern side by side at tt, each
-34 cycles of the whole core with the controller driving it. Part 1 writes and reads the checkerboard
-over its inverse, part 2 the inverse over the checkerboard. The two parts took 16.5 minutes of wall
-time on this machine with other simulations running (`make pattern`, 962 and 964 s of analysis, recorded with c35d153; the pattern deck is unchanged since).
+`make pattern` netlists the leaf cells, draws the array and the periphery with Magic and extracts both,
+compiles the controller for ngspice (`make cosim`), then simulates both parts of the pattern side by
+side at tt, each 34 cycles of the whole core with the controller driving it. Part 1 writes and reads the
+checkerboard over its inverse, part 2 the inverse over the checkerboard. PATTERN_TIMING
 
 `make signoff` runs every row of signoff/koktail.toml, and `.ci/run` does what CI does (netlists,
 the drawn array, our own layout rules, tests, `signoff run` on every configuration in signoff/, and
 the open list). It runs koktail.toml first on every core, then the other configurations side by side,
-and while signoff/pending lists nothing it runs each one as a release (`--release`). `make layout` writes build/gds/kt_array.gds, `make rules` measures LU.b and the
-wide-metal spacing rules on it, and `make layout-png` redraws doc/kt_array_layout.png. Runs too long
+and while signoff/pending lists nothing it runs each one as a release (`--release`). `make layout` writes the GDS of every drawn block, the periphery and the core into build/gds/ and
+the core's LEF into build/lef/, `make rules` measures LU.b and the wide-metal spacing rules on each
+GDS, and `make layout-png` redraws doc/kt_array_layout.png and doc/koktail_core_layout.png. Runs too long
 for CI are make targets that record their output in runs/: `make write-time-sf` (the write-time walk
 with 40 mismatch runs at sf_cold), `make write-margin` (the cell's write-margin study) and
 `make crossings` (every block bench at the crossings of the ranges, and the whole pattern at three of
-them), `make hold-temperature` (hold current of both rails from -40 to 85 C), `make retention-sweep`
+them), `make hold-temperature` (hold current of both rails from -40 to 85 C), `make retention-current`
+(both rails with VDDA at 0.85, 0.7 and 0.5 V, and the periphery block by block), `make retention-sweep`
 (retention errors against VDDA at ff_hot and fs_hot) and `make retention-level` (40 mismatch runs at
 fs_hot with VDDA 50 mV above the model's retention level). `make model-params` runs the model bench at the
 five corners and copies the parameters it derives into model/params/, and `make plots` redraws the
@@ -187,8 +206,8 @@ with `-I model/params` and `-g2012`, and VDD and VDDA as real variables in volts
 | Folder | Contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics, and the SPICE above them (row, array, row decoder) |
-| layout/ | the Magic script that draws kt_array, our own rule script, and the script of the layout picture |
-| netlist/ | the core (periphery and array), slices of it for the mismatch and retention benches, and the scripts that write them and the folded driver |
+| layout/ | the Magic scripts that draw the array, the wordline drivers, the column slice, the control block, the periphery and the core (with its LEF), our own rule script, and the script of the layout pictures |
+| netlist/ | the core (periphery and array), slices of it for the mismatch and retention benches, the row decoder with estimated wire loads for the block benches, the VWL well's junction, and the scripts that write them and the folded driver |
 | model/ | the timed SystemVerilog model of the core, and its parameters at the five corners (model/params/) |
 | rtl/ | the controller kt_ctrl and its March C- self-test kt_bist |
 | flow/ | the OpenROAD flow set-up and script for the controller |
@@ -200,11 +219,11 @@ with `-I model/params` and `-g2012`, and VDD and VDDA as real variables in volts
 
 Regular netlists and decks (cells/kt_row.spice, cells/kt_row_wired.spice, cells/kt_array.spice,
 netlist/*.spice, the decks of pattern, boost_peak, read_access, write_time, retention, retention_hold,
-hold_current, array_hold, read_mc and array_row, and the controller's stimulus files
+hold_current, array_hold, read_mc, array_row, retention_current and retention_blocks, and the controller's stimulus files
 benches/pattern_part1.stim and pattern_part2.stim) are written by the scripts beside them and say so in
 their first lines. `make netlists` writes build/netlists/kt_wldrv_fold.spice, the wordline driver with
 its devices at m = copies into which the slices fold idle drivers, from xschem's netlist of kt_wldrv
-(netlist/gen_fold.py); it is never committed. The leaf schematics, kt_rowdec.spice, layout/kt_array.tcl
-and the block benches (cell_margin, row_periph with its circuit benches/row_periph_circuit.sp and the
+(netlist/gen_fold.py); it is never committed. The leaf schematics, kt_rowdec.spice, netlist/kt_vwl_well.spice,
+the layout scripts and the block benches (cell_margin, row_periph with its circuit benches/row_periph_circuit.sp and the
 short row_settle, column_periph, hold_margin) have no generator and are edited directly. The files in model/params/ are
 written by the model bench (`make model-params`) and name the run that made them.
