@@ -25,7 +25,6 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs
 
 SUPPLIES = {"LOW": 1.08, "NOMINAL": 1.20, "HIGH": 1.32}
 ZEROS, ONES = 5, 10
-COLUMN = 0
 WRITTEN_ROW = 0
 WRITTEN_BITS = (0, 15)
 RETAIN_START, RETAIN_TOP, RETAIN_STEP, RETAIN_FLOOR = 0.85, 0.50, 0.005, 0.05
@@ -121,45 +120,20 @@ def prologue(environment, supply, include):
 
 
 def read_deck(environment, supply, flat, raw="read.raw"):
-    """Phase generator and row decoder on the array, with one column read through its own periphery."""
+    """The whole core, the array and the periphery as the netlist gives them, reading the word of ones and the
+    word of zeros in turn."""
     cycles = read_cycles()
-    idle = [bit for bit in range(drive.BITS) if bit != COLUMN]
     body = [
-        *prologue(environment, supply, "netlist/kt_rowdec_wired.spice"),
-        *drive.supplied(drive.controller(cycles)),
-        "* phase generator and row decoder",
-        "xphase clk ce we wlrep accr accw assist pchb lat wen vdd 0 kt_phase",
-        "xrowdec a0 a1 a2 a3 accr accw assist",
-        *(drive.array_lines()[index] for index in (3, 2, 4)),
-        "+ wlrep vwl vdd 0 kt_rowdec_wired",
-        "",
-        "* array",
-        "xarray", *drive.array_lines(), "+ vdd vdda 0 kt_array",
-        "",
-        "* column under test, with its consumer",
-        f"xprecharge{COLUMN} rl{COLUMN} pchb so{COLUMN} vdd kt_precharge",
-        f"xsense{COLUMN} rl{COLUMN} lat so{COLUMN} dout{COLUMN} vdd 0 kt_sense",
-        f"xwdrv{COLUMN} din{COLUMN} wen wbl{COLUMN} vdd 0 kt_wdrv",
-        f"xload{COLUMN} dout_load{COLUMN} dout{COLUMN} vdd 0 sg13g2_buf_1",
-        f"xwload{COLUMN} dout_load{COLUMN} 0 cparasitic c=2f",
-        "",
-        "* idle columns",
-        "* Each keeper is held on, as a sense output does while its read line is high.",
-        *(f"xprecharge{bit} rl{bit} pchb 0 vdd kt_precharge" for bit in idle),
-        *(f"xwdrv{bit} din{bit} wen wbl{bit} vdd 0 kt_wdrv" for bit in idle),
-        "",
-        "* control wires, and the latch inputs of the fifteen sense stages left out",
-        "xwpchb pchb 0 cparasitic c=35f",
-        "xwlat lat 0 cparasitic c=44f",
-        "xwwen wen 0 cparasitic c=38f",
-        "xflat lat 0 cparasitic c=18f",
+        *prologue(environment, supply, "netlist/koktail_core.spice"),
+        *drive.running(cycles),
         "",
         "* the word of ones and the word of zeros; every other cell holds 0",
         *array_states({ONES: 0xFFFF}, flat),
     ]
-    saved = ["clk", f"dout{COLUMN}", f"rwl{ZEROS}", f"rwl{ONES}"]
-    return drive.deck(f"koktail model: read path at {supply:.2f} V", "model_bench.py", body, drive.stop_time(cycles),
-                      saved, raw, include=environment["SIGNOFF_HEADER"], max_step=READ_STEP)
+    saved = ["clk", *(f"dout{bit}" for bit in range(drive.BITS)), f"rwl{ZEROS}", f"rwl{ONES}"]
+    return drive.deck(f"koktail model: whole-core read at {supply:.2f} V", "model_bench.py", body, drive.stop_time(cycles),
+                      saved, raw, include=environment["SIGNOFF_HEADER"], max_step=READ_STEP,
+                      well=ROOT / "netlist" / "kt_vwl_well.spice")
 
 
 def write_deck(environment, supply, raw="write.raw"):
@@ -175,21 +149,6 @@ def write_deck(environment, supply, raw="write.raw"):
     saved += [f"xcore.xr{WRITTEN_ROW}.xc{bit}.q" for bit in range(drive.BITS)]
     return drive.deck(f"koktail model: write path at {supply:.2f} V", "model_bench.py", body, drive.stop_time(cycles),
                       saved, raw, include=environment["SIGNOFF_HEADER"])
-
-
-def reference_deck(environment, flat):
-    cycles = read_cycles()
-    body = [
-        *prologue(environment, float(environment["SIGNOFF_VDD"]), "netlist/koktail_core.spice"),
-        *drive.running(cycles),
-        "",
-        "* the word of ones and the word of zeros; every other cell holds 0",
-        *array_states({ONES: 0xFFFF}, flat),
-    ]
-    saved = ["clk", *(f"dout{bit}" for bit in range(drive.BITS)), f"rwl{ZEROS}", f"rwl{ONES}"]
-    return drive.deck("koktail model: whole-core reference read", "model_bench.py", body, drive.stop_time(cycles),
-                      saved, "reference.raw", include=environment["SIGNOFF_HEADER"], max_step=READ_STEP,
-                      well=ROOT / "netlist" / "kt_vwl_well.spice")
 
 
 def retention_levels():
@@ -302,12 +261,12 @@ def close_time(waves, supply, rises, cycles, net="wwl"):
 
 
 def read_path(waves, supply, cycles):
-    """(CLK to RWL, RWL to DOUT) of the read-path bench, in s; a wrong read fails."""
+    """(CLK to RWL, RWL to the slowest DOUT) of the whole-core read, in s; a wrong read fails."""
     rises = access.clock_edges(waves, supply, cycles)
-    errors = access.read_errors(waves, supply, rises, cycles, bits=[COLUMN])
+    errors = access.read_errors(waves, supply, rises, cycles)
     if errors:
-        raise wave.WaveError(f"the read-path bench read {errors} bits wrong")
-    return open_time(waves, supply, rises, cycles), access.read_access(waves, supply, rises, cycles, bits=[COLUMN])
+        raise wave.WaveError(f"the whole-core read read {errors} bits wrong")
+    return open_time(waves, supply, rises, cycles), access.read_access(waves, supply, rises, cycles)
 
 
 def write_path(waves, supply, cycles):
@@ -620,9 +579,9 @@ def main():
     origin = [
         f"Corner {corner} ({environment['SIGNOFF_PROCESS']}, {environment['SIGNOFF_TEMP']} C), block benches at "
         f"{', '.join(f'{level:.2f}' for level in SUPPLIES.values())} V, run in {run_folder}.",
-        f"Read path on the {'extracted' if flat else 'schematic'} kt_array, write path on the schematic one-row slice, "
-        "retention from mismatch N-curves of the schematic cell; whole-core reference on the "
-        f"{'extracted' if flat else 'schematic'} kt_array and the {'extracted' if extracted else 'schematic'} periphery.",
+        f"Reads on the whole core, the {'extracted' if flat else 'schematic'} kt_array and the "
+        f"{'extracted' if extracted else 'schematic'} periphery, write path on the schematic one-row slice, "
+        "retention from mismatch N-curves of the schematic cell.",
     ]
     text = parameter_text(corner, values, origin, retention_note(spread))
     published = ROOT / "build" / "model" / f"koktail_{corner}.svh"
@@ -637,14 +596,19 @@ def main():
     if model_errors:
         raise BenchError(f"the model read {model_errors} bits wrong")
     cycles = read_cycles()
-    simulate(folder, "reference", reference_deck(environment, flat))
-    waves = wave.read_raw(folder / "reference.raw")
+    # The whole-core read at the corner's own supply is the reference; a supply between the three points gets
+    # its own run.
+    point = min(SUPPLIES, key=lambda name: abs(SUPPLIES[name] - supply))
+    reference = folder / f"read_{point.lower()}.raw"
+    if abs(SUPPLIES[point] - supply) > 1e-6:
+        reference = folder / "reference.raw"
+        simulate(folder, "reference", read_deck(environment, supply, flat, reference.name))
+    waves = wave.read_raw(reference)
     rises = access.clock_edges(waves, supply, cycles)
     reference_time = access.read_access(waves, supply, rises, cycles) * 1e9
     reference_errors = access.read_errors(waves, supply, rises, cycles)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    point = min(SUPPLIES, key=lambda name: abs(SUPPLIES[name] - supply))
     wave.say("model", "t_read_ns", model_time)
     wave.say("model", "t_read_ref_ns", reference_time)
     wave.say("model", "t_read_error_pct", error_percent(model_time, reference_time))

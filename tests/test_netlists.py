@@ -14,9 +14,10 @@ LEAVES = {
     "kt_wdrv": "DIN WEN WBL VDD VSS",
 }
 ABOVE = ["cells/kt_row.spice", "cells/kt_row_wired.spice", "cells/kt_array.spice", "cells/kt_rowdec.spice", "netlist/koktail_core.spice",
-         "netlist/koktail_slices.spice", "netlist/koktail_columns.spice", "netlist/kt_rowdec_wired.spice",
-         "netlist/kt_vwl_well.spice"]
-KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "ddnwpsub"}
+         "netlist/koktail_slices.spice", "netlist/koktail_columns.spice", "netlist/kt_rowdec_wired.spice"]
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
+# the VWL well's junction, a model that the bench netlists hang on VWL (netlist/kt_vwl_well.spice)
+WELL = "kt_vwl_well"
 WIRE = "cparasitic"
 
 
@@ -84,7 +85,7 @@ class Hierarchy(unittest.TestCase):
     """Above the leaves: only our own cells, kit devices and the kit's wire load, and no m= on our cells."""
 
     def test_files(self):
-        own = set(LEAVES) | {"kt_array"} | BUILT
+        own = set(LEAVES) | {"kt_array", WELL} | BUILT
         files = {path: subcircuits(ROOT / path) for path in ABOVE}
         for cells in files.values():
             own |= set(cells)

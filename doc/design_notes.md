@@ -296,10 +296,18 @@ it in every row. The estimates now carry the "all wiring" figures (netlist/gen_c
 the column slice, kt_rowdec_wired for the block benches, and the column controls of row_periph and the
 model's read path. The whole-core benches simulate the extracted periphery itself.
 
+**The kit's well junction stopped a write.** With the kit's ddnwpsub on VWL (ab = 139.7 pm2, pb =
+98.7 um), mismatch run 36 of the write-time walk at sf_cold stopped at 48.8 ns, at the boost's peak,
+with "timestep too small" in the subcircuit's DC diode, which sits behind 500 kOhm with no capacitance
+of its own. Over these wells that diode carries less than 1 fA. netlist/kt_vwl_well.spice now holds the
+subcircuit's area and corner diodes only, with the kit's figures. Its capacitance equals the kit's
+from 0 to 1.6 V at -40, 27 and 85 C (42.4 fF at 1.08 V and -40 C, 39.3 fF at 1.6 V), and the same run
+then finished, its WWL peak within 0.2 mV of a run with a fixed 42 fF.
+
 **The drawn VWL took 87 mV of the boost.** The boost's share is set by the MIM against everything on
 VWL. The drawn wells of the drivers' WWL PMOS (one 3.27 x 37.16 um stripe, 121.5 um2 and 80.9 um) and of
 the boost's switch (5.73 x 3.18 um, 18.2 um2 and 17.8 um) add about 42 fF of junction at 1.08 V
-(ddnwpsub, ab = 139.7 pm2, pb = 98.7 um, netlist/kt_vwl_well.spice), which Magic does not extract (R25),
+(netlist/kt_vwl_well.spice), which Magic does not extract (R25),
 and the wiring adds about 49 fF more than its estimate. In row_periph at ss_cold the boosted WWL peaked
 at 1.2584 V before the periphery was drawn (on 4b4f208), 1.2134 V with a 35 fF well alone, and 1.1716 V
 with the drawn wiring and wells. One point of the boost is worth about 11 mV of the write margin at
