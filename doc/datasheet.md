@@ -27,6 +27,7 @@ March C- self-test (kt_bist) with a pause for the retention test.
 | Array hold current (VDDA) | 17.7 nA at tt, 1.51 uA at ff_hot (limits 150 nA and 4 uA) | hold_current, extracted array; array_hold, extracted array alone |
 | Standby current, both rails | 38.5 nA at tt, 2.80 uA at ff_hot | hold_current, extracted array |
 | Retention | both values kept at VDDA = 0.85 V and 0.7 V at every corner; data lost below 0.24 to 0.352 V (model) | retention, schematic slice; model bench |
+| Core area | 7761 um2, 100.73 x 77.05 um, array and periphery drawn | signoff/koktail_core.toml, layout/koktail_core.tcl |
 | Array area | 2408 um2, the drawn array alone (cell 3.56 x 2.26 um) | signoff/kt_array.toml, layout/kt_array.tcl |
 
 The source column names the bench whose run gave the figure, and the netlist it ran on. Every figure
