@@ -301,8 +301,8 @@ ff and 85 C. At tt and 85 C, a condition that no limit names, the array draws 14
 
 What a user pays in retention: the idle core (clock low, CE low) with VDD at the corner's supply and
 VDDA lowered to a retention level, the larger of an all-0 and an all-1 array in each column (bench
-retention_current on the extracted array and periphery, `make retention-current`,
-runs/retention_current.txt).
+retention_current on the extracted array and periphery, `make retention-current` on the tree of
+33096f9, runs/retention_current.txt).
 
 | Corner | VDDA (V) | VDDA current (nA) | VDD current (nA) | Both rails (nA) |
 |---|---|---|---|---|
