@@ -343,7 +343,7 @@ schematic bench and its reference on the extracted core, the model read 18 to 20
 the model bench is now the whole core with the extracted array and periphery at 1.08, 1.2 and 1.32 V,
 and its run at the corner's own supply is the reference, so the row checks the model's code and
 interpolation against the transistors that it was taken from (0.007 to 0.087%). A whole-core read costs
-about what the one-column bench did (93 against 102 s at tt), and the separate reference run is gone.
+about what the one-column bench did (102 against 93 s at tt), and the separate reference run is gone.
 
 ## Benches and measurements
 
