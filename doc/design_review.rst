@@ -239,10 +239,12 @@ it. R28 belongs to the second bank, which is not built yet; the floorplan leaves
        transients were shortened and the cost of a time point was cut where a measured run showed no
        loss (doc/design_notes.md, Simulation). The slices fold the drivers of their idle rows, the
        settle margin runs on the first three cycles of row_periph (row_settle), and the model's
-       read-only decks step up to 0.5 ns. CI's budget is counted in T_REF, the pattern's tt part 1 of
-       f05ec6d with all cores busy. The run takes 23.0 T_REF against the 18 aimed at; the pattern alone
-       takes 11, and the three attempts that did not reach 18 are recorded (doc/design_notes.md, Cost
-       of the benches against T_REF). .ci/run runs koktail.toml on every core, the longest runs first.
+       read-only decks step up to 0.5 ns, and the model's reads run on the whole core with no separate
+       reference. CI's budget is counted in T_REF, the pattern's tt part 1 of f05ec6d with all cores
+       busy. With the drawn periphery extracted in every whole-core run, CI on 054cab4 took 20.9 T_REF
+       and 48 minutes against the 20 T_REF aimed at; the pattern alone takes 10.4, and the attempts
+       are recorded (doc/design_notes.md, Cost of the benches against T_REF, and CPU time of a CI
+       run). .ci/run runs koktail.toml on every core, the longest runs first.
      - The CPU table and wall time of the clean-clone CI run in doc/design_notes.md, with its ratio to
        T_REF.
    * - R23

@@ -98,15 +98,22 @@ def number_of(text, path, number):
 
 
 def netlist_of(path):
-    """'extracted array' or 'schematic', from the netlist line that the make target adds to its record."""
-    found = re.findall(r"(?m)^# netlist: (\d+) of (\d+) runs with the extracted kt_array$",
-                       Path(path).read_text(errors="replace"))
-    if len(found) != 1 or int(found[0][1]) == 0:
-        raise RecordError(f"{path}: no single netlist line, so schematic or extracted is unknown")
-    extracted, runs = map(int, found[0])
-    if 0 < extracted < runs:
-        raise RecordError(f"{path}: {extracted} of {runs} runs with the extracted array, a mixed sweep")
-    return "extracted array" if extracted else "schematic"
+    """'extracted array and periphery', 'extracted array' or 'schematic', from the netlist lines that the make
+    target adds to its record. A record made before the periphery was drawn has no periphery line."""
+    text = Path(path).read_text(errors="replace")
+    counts = {}
+    for cell in ("kt_array", "koktail_periphery"):
+        found = re.findall(rf"(?m)^# netlist: (\d+) of (\d+) runs with the extracted {cell}$", text)
+        if len(found) > 1 or (cell == "kt_array" and (len(found) != 1 or int(found[0][1]) == 0)):
+            raise RecordError(f"{path}: no single netlist line for {cell}, so schematic or extracted is unknown")
+        if found:
+            extracted, runs = map(int, found[0])
+            if 0 < extracted < runs:
+                raise RecordError(f"{path}: {extracted} of {runs} runs with the extracted {cell}, a mixed sweep")
+            counts[cell] = extracted
+    if not counts["kt_array"]:
+        return "schematic"
+    return "extracted array and periphery" if counts.get("koktail_periphery") else "extracted array"
 
 
 def one_point(points, corner, name, value, path):
@@ -223,11 +230,15 @@ def cycle_windows(time, found):
 
 
 def pattern_netlist(raw):
-    """'extracted array' or 'schematic', from the cells that signoff wrote beside the raw file."""
+    """Which of the array and the periphery were extracted, from the cells that signoff wrote beside the raw
+    file: 'extracted array and periphery', 'extracted array' or 'schematic'."""
     cells = Path(raw).parent / "cells.spice"
     if not cells.is_file():
         raise RecordError(f"{cells}: no cells beside the raw file, so schematic or extracted is unknown")
-    return "extracted array" if "* kt_array, extracted by Magic" in cells.read_text(errors="replace") else "schematic"
+    text = cells.read_text(errors="replace")
+    extracted = [name for name, cell in (("array", "kt_array"), ("periphery", "koktail_periphery"))
+                 if f"* {cell}, extracted by Magic" in text]
+    return f"extracted {' and '.join(extracted)}" if extracted else "schematic"
 
 
 # figures

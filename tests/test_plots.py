@@ -73,6 +73,37 @@ class HoldRecord(unittest.TestCase):
         self.assertEqual(plots.netlist_of(CASES / "plots_retention.txt"), "schematic")
         self.assertAlmostEqual(plots.cpu_time(CASES / "plots_hold.txt"), 694.6)
 
+    def test_netlist_with_the_periphery(self):
+        with tempfile.TemporaryDirectory() as folder:
+            record = Path(folder) / "record.txt"
+            record.write_text("# netlist: 4 of 4 runs with the extracted kt_array\n"
+                              "# netlist: 4 of 4 runs with the extracted koktail_periphery\n")
+            self.assertEqual(plots.netlist_of(record), "extracted array and periphery")
+            record.write_text("# netlist: 4 of 4 runs with the extracted kt_array\n"
+                              "# netlist: 0 of 4 runs with the extracted koktail_periphery\n")
+            self.assertEqual(plots.netlist_of(record), "extracted array")
+            record.write_text("# netlist: 4 of 4 runs with the extracted kt_array\n"
+                              "# netlist: 2 of 4 runs with the extracted koktail_periphery\n")
+            with self.assertRaisesRegex(plots.RecordError, "mixed"):
+                plots.netlist_of(record)
+            record.write_text("# netlist: 4 of 4 runs with the extracted koktail_periphery\n")
+            with self.assertRaises(plots.RecordError):
+                plots.netlist_of(record)
+
+    def test_pattern_netlist(self):
+        with tempfile.TemporaryDirectory() as folder:
+            raw, cells = Path(folder) / "pattern.raw", Path(folder) / "cells.spice"
+            for text, expected in (("* kt_array, extracted by Magic\n* koktail_periphery, extracted by Magic\n",
+                                    "extracted array and periphery"),
+                                   ("* kt_array, extracted by Magic\n", "extracted array"),
+                                   ("* koktail_periphery, extracted by Magic\n", "extracted periphery"),
+                                   (".subckt kt_array\n", "schematic")):
+                cells.write_text(text)
+                self.assertEqual(plots.pattern_netlist(raw), expected)
+            cells.unlink()
+            with self.assertRaises(plots.RecordError):
+                plots.pattern_netlist(raw)
+
     def test_garbled_value_fails(self):
         with self.assertRaisesRegex(plots.RecordError, "not a number"):
             plots.hold_table(CASES / "plots_hold_garbled.txt")

@@ -49,32 +49,35 @@ between them.
 
 ## Results
 
-The array is drawn (layout/kt_array.tcl, 2408 um2, doc/kt_array_layout.png) and clean in the kit's
-KLayout DRC, Magic's DRC and LVS (signoff/kt_array.toml). Benches that name kt_array simulate the
-extracted array (capacitance only) beside the periphery's schematics. The slices, the column slice and
-the block benches stay schematic, with the extracted wire loads as estimates. The slices keep the
-wordline drivers of the rows that their benches leave idle, folded into groups of identical drivers
-(netlist/gen_core.py). Every figure below comes from one run of `.ci/run` on a clean clone of 61278f1
-with an empty HOME (`signoff run --release` on each configuration, 50 minutes of wall time), read from
-its run folders before any other sign-off ran there, unless another run is named.
+The whole core is drawn and clean in the kit's KLayout DRC and in LVS: the array alone
+(signoff/kt_array.toml, 2408 um2), and the array with its periphery assembled into koktail_core
+(signoff/koktail_core.toml, 7761 um2, 100.73 x 77.05 um, whose LEF signoff checks). The benches of the
+whole core (pattern, read_access, hold_current, boost_peak and the model's reads) place the extracted
+array and the extracted periphery (koktail_periphery, capacitance only) side by side, and the row
+array_row_errors writes and reads through the pins of the extracted core alone. The slices, the column
+slice and the block benches stay schematic, with the drawn blocks' extracted wiring as estimated loads
+and the VWL well's junction on the boosted rail. The slices keep the wordline drivers of the rows that
+their benches leave idle, folded into groups of identical drivers (netlist/gen_core.py). Every figure
+below comes from one run of `.ci/run` on a clean clone of 054cab4 with an empty HOME (`signoff run --release` on each configuration, 47 minutes of wall time), read
+from its run folders before any other sign-off ran there, unless another run is named.
 
 Rows of the specification (signoff/koktail.limits.toml), worst over the corners or mismatch runs named:
 
 | Row | Limit | Figure | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| pattern_tt | 0 bits wrong | 0 | tt, both parts | pattern | extracted array |
-| pattern | 0 bits wrong, extracted array | 0 | all five corners, both parts | pattern | extracted array |
-| read_access | at most 6 ns, extracted array | 0.796 ns | ss_cold | read_access | extracted array |
-| write_time_mc | at most 3 ns in 40 mismatch runs | 1.83 ns (1.34 to 1.83 ns) | ss_cold, 40 runs | write_time | schematic slice |
+| pattern_tt | 0 bits wrong | 0 | tt, both parts | pattern | extracted array and periphery |
+| pattern | 0 bits wrong, extracted array | 0 | all five corners, both parts | pattern | extracted array and periphery |
+| read_access | at most 6 ns, extracted array | 0.990 ns | ss_cold | read_access | extracted array and periphery |
+| write_time_mc | at most 3 ns in 40 mismatch runs | 1.91 ns (1.39 to 1.91 ns) | ss_cold, 40 runs | write_time | schematic slice with the drawn loads and the VWL well |
 | retention | 0 bits wrong after a hold at 0.85 V | 0 | all five corners | retention | schematic slice |
 | retention_mc | 0 bits wrong after a hold at 0.85 V, 40 mismatch runs | 0 | ff_hot, 40 runs | retention | schematic slice |
-| hold_current_tt | at most 150 nA | 17.7 nA | tt | hold_current | extracted array |
-| hold_current_ff | at most 4 uA | 1.51 uA | ff_hot | hold_current | extracted array |
-| model_read_access | within 15% | 0.98% (0.36 to 0.98%) | all five corners | model | model against the whole core, extracted array |
+| hold_current_tt | at most 150 nA | 17.7 nA | tt | hold_current | extracted array and periphery |
+| hold_current_ff | at most 4 uA | 1.51 uA | ff_hot | hold_current | extracted array and periphery |
+| model_read_access | within 15% | 0.087% (0.007 to 0.087%) | all five corners | model | model against the whole core that it was taken from, extracted array and periphery |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | no corner (Icarus) | logic_bench | RTL with the model |
 | flow_setup_slack, flow_hold_slack, flow_route | no negative slack, no violation | 0.280 ns, 0.184 ns, 0 | slow and fast libraries, 5% derate | flow | routed controller |
 | retention_0v7 (stretch) | 0 bits wrong after a hold at 0.7 V | 0 | all five corners | retention | schematic slice |
-| hold_current_60na (stretch) | at most 60 nA | 17.7 nA | tt | hold_current | extracted array |
+| hold_current_60na (stretch) | at most 60 nA | 17.7 nA | tt | hold_current | extracted array and periphery |
 
 The pattern runs in two parts at each corner. Part 1 starts from the inverse checkerboard and writes and
 reads the checkerboard, part 2 the inverse over the checkerboard, so every cell is written to both values
@@ -85,67 +88,74 @@ Rows of our own (signoff/koktail.toml unless named), from the design review:
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| pattern_tail_order: TAIL above 90% before WWL below 90% | at least 0 ns | 0.481 ns (ff_hot) | five corners, both parts |
-| pattern_boost_peak: highest boosted WWL | at most 1.6 V | 1.561 V (fs_hot) | five corners, both parts |
-| pattern_bitline_after_wordline: WWL below 10% before WBL moves | at least 0 ns | 0.440 ns (ff_hot) | five corners, both parts |
-| pattern_address_after_wordline: WWL below 10% before the next address | at least 0 ns | 9.86 ns (ss_cold) | five corners, both parts |
-| pattern_input_margin: wordline opens after the last input edge | at least 0 ns | 1.190 ns (ff_hot) | five corners, both parts |
-| pattern_input_arrival: the last input reaches the core T_ARR or later after its CLK | at least 1.2 ns | 1.2098 ns (sf_cold) | five corners, both parts |
-| pattern_wordline_glitch: highest level on an unopened wordline | at most 0.2 V | 0.0673 V (ff_hot) | five corners, both parts |
-| array_row_errors: a word and its inverse in one row of the drawn array | 0 bits | 0 | tt, ss_cold, ff_hot |
-| input_settle_margin: inputs at T_ARR settled before the access opens (row_settle) | at least 0.3 ns | 0.908 ns (ff_hot) | five corners |
+| pattern_tail_order: TAIL above 90% before WWL below 90% | at least 0 ns | 0.563 ns (ff_hot) | five corners, both parts |
+| pattern_boost_peak: highest boosted WWL | at most 1.6 V | 1.539 V (fs_hot) | five corners, both parts |
+| pattern_bitline_after_wordline: WWL below 10% before WBL moves | at least 0 ns | 0.687 ns (ff_hot) | five corners, both parts |
+| pattern_address_after_wordline: WWL below 10% before the next address | at least 0 ns | 9.39 ns (ss_cold) | five corners, both parts |
+| pattern_input_margin: wordline opens after the last input edge | at least 0 ns | 2.003 ns (ff_hot) | five corners, both parts |
+| pattern_input_arrival: the last input reaches the core T_ARR or later after its CLK | at least 1.2 ns | 1.2143 ns (ff_hot) | five corners, both parts |
+| pattern_wordline_glitch: highest level on an unopened wordline | at most 0.2 V | 0.0690 V (ff_hot) | five corners, both parts |
+| array_row_errors: a word and its inverse in one row, through the pins of the drawn core alone (signoff/koktail_core.toml) | 0 bits | 0 | tt, ss_cold, ff_hot |
+| input_settle_margin: inputs at T_ARR settled before the access opens (row_settle) | at least 0.3 ns | 0.862 ns (ff_hot) | five corners |
 | retention_supplies: VDDA at the retention read-back | 1.07 to 1.09 V | 1.08 V | five corners |
 | read_mc_errors: lone 1 against the keeper, lone 0 under fifteen leaking 1s (read_mc) | 0 bits | 0 | ss_cold and ff_hot, 40 runs each |
-| read_mc_time: read time on that column slice | at most 6 ns | 0.990 ns (ss_cold; 0.270 at the fastest) | ss_cold and ff_hot, 40 runs each |
+| read_mc_time: read time on that column slice | at most 6 ns | 0.990 ns (ss_cold; 0.271 at the fastest) | ss_cold and ff_hot, 40 runs each |
 | hold_static: N-curve margin of one cell at 0.85 V (hold_margin) | at least 0 mV | 366 mV (fs_hot) | five corners |
 | hold_static_mc: the same, 40 mismatch runs | at least 0 mV | 365 mV (ff_hot) | ss_cold and ff_hot |
-| crossing_input_margin (signoff/koktail_crossings.toml) | at least 0.3 ns | 0.461 ns (sf 1.32 V -40 C) | ss and sf at 1.32 V, -40 C |
-| crossing_boost_peak: ones written over zeros (boost_peak, signoff/koktail_crossings.toml) | at most 1.6 V | 1.5965 V (ss 1.32 V -40 C) | ss at -40 C and fs at 85 C, 1.32 V, MIM at wcs |
+| crossing_input_margin (signoff/koktail_crossings.toml) | at least 0.3 ns | 0.410 ns (sf 1.32 V -40 C) | ss and sf at 1.32 V, -40 C |
+| crossing_boost_peak: ones written over zeros (boost_peak, signoff/koktail_crossings.toml) | at most 1.6 V | 1.578 V (ss 1.32 V -40 C) | ss at -40 C and fs at 85 C, 1.32 V, MIM at wcs |
 | array_hold_tt, array_hold_ff: VDDA current of the drawn array alone (array_hold, signoff/kt_array.toml) | at most 150 nA and 4 uA | 17.7 nA and 1.51 uA | tt and ff_hot |
 
-The pattern, array_row, boost_peak and array_hold benches hold the extracted array (array_hold the
-array alone, the others beside the schematic periphery). The others run on schematics.
+The pattern, read_access, hold_current, boost_peak and the model's reads hold the extracted array and
+the extracted periphery side by side, array_row the extracted core, and array_hold the extracted array
+alone. The others run on schematics.
 
 The model's V_RETAIN comes from 40 mismatch N-curves of one cell at each corner, extended to the worst
 of 256 cells (model/params/ says how). The model bench in CI derived 0.240 V (tt, ss_cold), 0.245 V
 (ff_hot), 0.253 V (sf_cold) and 0.352 V (fs_hot), equal to the committed levels. The planted faults of
 signoff/koktail.toml were caught: a delay line in kt_phase drawn too short (short_delay_line) opens the
-access before the inputs settle and fails input_settle_margin, and moves the model's T_OPEN at ff_hot
-from 2.413 to 1.451 ns (`signoff sim` of the model bench at ff_hot on a copy of 0b09a95 with the patch
-applied, against CI), and a self-test that compares each read one edge early (bist_early_compare) fails
-the logic bench.
+access before the inputs settle and fails input_settle_margin (-0.073 ns at fs_hot in CI), and a
+self-test that compares each read one edge early (bist_early_compare) fails the logic bench (18 checks).
+The fault's shift of the model's T_OPEN at ff_hot, 2.413 to 1.451 ns, was measured on 0b09a95 with the
+schematic periphery, and not again on the drawn one.
 
 signoff/kt_array.toml judges the drawn array alone. Its bench array_hold ties every wordline low and
 every WBL, RL and TAIL high with the kit's tie cells, and takes the VDDA current with all zeros and all
 ones. Both planted faults of that configuration are caught by LVS (a via left out between the VDDA
-column and one rail, and a cell schematic with a 10 um NR). The write through the real periphery runs in
-signoff/koktail.toml (array_row_errors). `make rules` runs in .ci/run and measures LU.b and the
-wide-metal spacing rules on the drawn array (0 violations).
+column and one rail, and a cell schematic with a 10 um NR). signoff/koktail_core.toml judges the
+assembled core: DRC, LVS, extraction, the LEF that Magic writes from it, and array_row_errors. Its
+planted fault, the via between the VWL track and the control block left out, is caught by LVS (the
+boost and the drivers' VWL become two nets). `make rules` runs in .ci/run and measures LU.b and the
+wide-metal spacing rules on every drawn GDS (0 violations on each of the eight).
 
 Records of runs too long for CI, in runs/: `make crossings-pattern` ran both parts of the pattern at
 ff 1.08 V 85 C, ss 1.32 V -40 C and fs 1.32 V 85 C with the MIM at wcs, on the tree of 775f3a2, and read
 back every bit (boost peak 1.580 V, input arrival at least 1.2109 ns). `make retention-level` held both
 values in all 40 mismatch runs at fs_hot with VDDA at 0.402 V, 50 mV above the model's level there
 (1 ms hold), on the tree of 775f3a2, whose retention slice still had its sixteen drivers. The write-time
-walk at sf_cold (`make write-time-sf`, committed with e782904) ran 39 of its 40 mismatch runs, 0.77 to
-0.95 ns with every bit written, and the 40th stopped with "timestep too small". It was made before the
-step limit and abstol that cured that abort (doc/design_notes.md, Simulation), and was not repeated. `make crossings` ran every block bench at eight crossings with no failure (doc/design_notes.md,
-Crossings). The whole macro draws 38.5 nA (all zeros) in standby at tt and 2.80 uA (all ones) at
-ff_hot (VDD and VDDA, bench hold_current, extracted array, CI). `make hold-temperature`
+walk at sf_cold (`make write-time-sf` on the tree of e158cbc, with the drawn loads, the VWL well and the
+5.1 um MIM) wrote every bit in all 40 mismatch runs, 0.84 to 1.08 ns. `make retention-current`
+(runs/retention_current.txt, on the tree of 33096f9) gives both rails with VDDA at 0.85, 0.7 and 0.5 V
+and the periphery's share block by block (doc/datasheet.md, Retention current). The records
+crossings-*, retention_level, retention_sweep and hold_temperature were made before the periphery was
+drawn and were not repeated. `make crossings` ran every block bench at eight crossings with no failure (doc/design_notes.md,
+Crossings). The whole macro draws 37.9 nA (all zeros) in standby at tt and 2.79 uA (all ones) at
+ff_hot (VDD and VDDA, bench hold_current, extracted array and periphery, CI). `make hold-temperature`
 (runs/hold_temperature.txt) gives the hold current of both rails from -40 to 85 C at tt and ff, and
 `make retention-sweep` (runs/retention_sweep.txt, on the tree of 0b09a95 with the folded slice) finds
 the first retention errors at 0.15 V (ff_hot) and 0.225 V (fs_hot) on the nominal schematic slice, every
 figure as in the record of 2b577f1.
 
-CI took 50 minutes 6 seconds of wall time and 369 minutes (22122.7 s) of user CPU on this 8-core
+CI took 47 minutes 39 seconds of wall time and 334 minutes (20061.1 s) of user CPU on this 8-core
 machine. CI's budget is counted in T_REF, the analysis time of the pattern's tt part 1 of f05ec6d with
 all eight cores busy (`signoff sim signoff/koktail.toml pattern -j 8` in a clone of f05ec6d), which was
-961.8 s here. The run took 23.0 T_REF, against 24.7 for the release before, and misses the budget of
-18 T_REF: the ten pattern parts alone take 11 T_REF, and doc/design_notes.md (Cost of the benches
-against T_REF, and CPU time of a CI run) gives the three attempts, the cuts measured bench by bench and
-the table. With nothing on signoff/pending, .ci/run signs off every configuration as a release (`signoff
-run --release`), and all three said SIGNOFF PASS: koktail (28 of 28 rows, 2 of 2 faults),
-koktail_crossings (2 of 2 rows) and kt_array (DRC, LVS, extraction, 3 of 3 rows, 2 of 2 faults).
+961.8 s here. The run took 20.9 T_REF with the drawn periphery in every whole-core run, against 23.0
+for the release before, and misses the budget of 20 T_REF by 0.9 T_REF: the ten pattern parts alone
+take 10.4 T_REF. doc/design_notes.md (CPU time of a CI run) gives the table bench by bench. With
+nothing on signoff/pending, .ci/run signs off every configuration as a release (`signoff run
+--release`), and all four said SIGNOFF PASS: koktail (27 of 27 rows, 2 of 2 faults), koktail_core (DRC,
+LVS, extraction, LEF, 1 row, 1 fault), koktail_crossings (2 of 2 rows) and kt_array (DRC, LVS,
+extraction, 3 of 3 rows, 2 of 2 faults).
 
 The datasheet is doc/datasheet.md.
 
@@ -173,7 +183,8 @@ make test
 `make pattern` netlists the leaf cells, draws the array and the periphery with Magic and extracts both,
 compiles the controller for ngspice (`make cosim`), then simulates both parts of the pattern side by
 side at tt, each 34 cycles of the whole core with the controller driving it. Part 1 writes and reads the
-checkerboard over its inverse, part 2 the inverse over the checkerboard. PATTERN_TIMING
+checkerboard over its inverse, part 2 the inverse over the checkerboard. In CI the two tt parts took 991 and 1019 s of
+analysis each with every core busy.
 
 `make signoff` runs every row of signoff/koktail.toml, and `.ci/run` does what CI does (netlists,
 the drawn array, our own layout rules, tests, `signoff run` on every configuration in signoff/, and

@@ -22,16 +22,16 @@ March C- self-test (kt_bist) with a pause for the retention test.
 | Supplies | VDD 1.08 to 1.32 V; VDDA equal to VDD for an access | |
 | Temperature | -40 to 85 C | |
 | Clock | up to 50 MHz; read data one cycle after the command | |
-| Read access, RWL at 50% to DOUT valid | 0.796 ns at ss_cold (limit 6 ns) | read_access, extracted array |
-| Write time, WWL to Q at 90% | 1.83 ns, worst of 40 mismatch runs at ss_cold (limit 3 ns) | write_time, schematic slice |
-| Array hold current (VDDA) | 17.7 nA at tt, 1.51 uA at ff_hot (limits 150 nA and 4 uA) | hold_current, extracted array; array_hold, extracted array alone |
-| Standby current, both rails | 38.5 nA at tt, 2.80 uA at ff_hot | hold_current, extracted array |
+| Read access, RWL at 50% to DOUT valid | 0.990 ns at ss_cold (limit 6 ns) | read_access, extracted array and periphery |
+| Write time, WWL to Q at 90% | 1.91 ns, worst of 40 mismatch runs at ss_cold (limit 3 ns) | write_time, schematic slice with the drawn loads |
+| Array hold current (VDDA) | 17.7 nA at tt, 1.51 uA at ff_hot (limits 150 nA and 4 uA) | hold_current, extracted array and periphery; array_hold, extracted array alone |
+| Standby current, both rails | 37.9 nA at tt, 2.79 uA at ff_hot | hold_current, extracted array and periphery |
 | Retention | both values kept at VDDA = 0.85 V and 0.7 V at every corner; data lost below 0.24 to 0.352 V (model) | retention, schematic slice; model bench |
 | Core area | 7761 um2, 100.73 x 77.05 um, array and periphery drawn | signoff/koktail_core.toml, layout/koktail_core.tcl |
 | Array area | 2408 um2, the drawn array alone (cell 3.56 x 2.26 um) | signoff/kt_array.toml, layout/kt_array.tcl |
 
 The source column names the bench whose run gave the figure, and the netlist it ran on. Every figure
-in this datasheet is from the run of `.ci/run` on a clean clone of 61278f1, unless another run is
+in this datasheet is from the run of `.ci/run` on a clean clone of 054cab4, unless another run is
 named. The table against temperature comes from `make hold-temperature`, which runs the same
 hold_current bench as CI (runs/hold_temperature.txt), and gives the same figures at tt and ff_hot.
 
@@ -196,64 +196,69 @@ it was written, build/flow_work/sim).
 
 ### Timing
 
-The model's parameters at each corner's own supply, from the block benches of the model bench (read path
-on the extracted array, write path on a schematic one-row slice). model/params holds them at 1.08, 1.2
-and 1.32 V for each corner, and the model interpolates between those points.
+The model's parameters at each corner's own supply, from the model bench: reads on the whole core with
+the extracted array and periphery, writes on a schematic one-row slice with the drawn loads. model/params
+holds them at 1.08, 1.2 and 1.32 V for each corner, and the model interpolates between those points.
 
 | Corner | VDD (V) | T_OPEN, CLK to wordline (ns) | T_READ, RWL to DOUT (ns) | T_WRITE, WWL to Q at 90% (ns) | T_CLOSE, CLK falling to wordline low (ns) |
 |---|---|---|---|---|---|
-| tt | 1.20 | 2.609 | 0.432 | 0.549 | 1.028 |
-| ss_cold | 1.08 | 3.064 | 0.788 | 1.265 | 1.374 |
-| ff_hot | 1.32 | 2.413 | 0.301 | 0.305 | 0.852 |
-| sf_cold | 1.08 | 2.696 | 0.618 | 0.785 | 1.159 |
-| fs_hot | 1.32 | 2.609 | 0.359 | 0.408 | 0.973 |
+| tt | 1.20 | 3.629 | 0.536 | 0.615 | 1.062 |
+| ss_cold | 1.08 | 4.445 | 0.990 | 1.310 | 1.430 |
+| ff_hot | 1.32 | 3.239 | 0.368 | 0.325 | 0.876 |
+| sf_cold | 1.08 | 3.788 | 0.772 | 0.855 | 1.202 |
+| fs_hot | 1.32 | 3.587 | 0.444 | 0.446 | 1.003 |
 
-The model against the transistors (bench model): the model's read time in Icarus and the whole core's,
-on the extracted array, for reads that follow a read of the opposite word.
+The access opens about 1 ns later than on the schematic periphery, because the drawn delay line in
+kt_phase carries its wires (doc/design_notes.md, Periphery layout). The model against the transistors
+(bench model): the model's read time in Icarus and the whole core's at the corner's own supply, for
+reads that follow a read of the opposite word. The core's run is the one that the parameters were taken
+from, so the comparison checks the model's code and interpolation.
 
 | Corner | Model (ns) | Whole core (ns) | Error (%) | Limit (%) |
 |---|---|---|---|---|
-| tt | 0.432 | 0.434 | 0.50 | 15 |
-| ss_cold | 0.788 | 0.796 | 0.98 | 15 |
-| ff_hot | 0.301 | 0.302 | 0.42 | 15 |
-| sf_cold | 0.618 | 0.622 | 0.72 | 15 |
-| fs_hot | 0.359 | 0.360 | 0.36 | 15 |
+| tt | 0.536 | 0.536 | 0.060 | 15 |
+| ss_cold | 0.990 | 0.990 | 0.023 | 15 |
+| ff_hot | 0.368 | 0.368 | 0.070 | 15 |
+| sf_cold | 0.772 | 0.772 | 0.007 | 15 |
+| fs_hot | 0.444 | 0.444 | 0.087 | 15 |
 
-The parameters come from `make model-params` on the tree of 0b09a95 (build/signoff/model_params), whose
-netlists and benches are those of CI's run, and the comparison from CI's model bench, which derives them again at each
-corner.
+The parameters come from `make model-params` on the tree of e158cbc (build/signoff/model_params), whose
+netlists and benches are those of CI's run, and the comparison from CI's model bench, which derives them
+again at each corner and gave the same figures.
 
-Whole-core figures (bench pattern, extracted array, with the controller running in the simulation),
-the worse of the two parts at each corner:
+Whole-core figures (bench pattern, extracted array and periphery, with the controller running in the
+simulation), the worse of the two parts at each corner:
 
 | Corner | Bits wrong | Read, RWL to DOUT (ns) | Boosted WWL peak (V) | Inputs settled before the wordline opens (ns) | Tail back before WWL falls (ns) |
 |---|---|---|---|---|---|
-| tt | 0 | 0.431 | 1.418 | 1.384 | 0.528 |
-| ss_cold | 0 | 0.794 | 1.291 | 1.836 | 0.614 |
-| ff_hot | 0 | 0.300 | 1.541 | 1.190 | 0.481 |
-| sf_cold | 0 | 0.621 | 1.274 | 1.473 | 0.545 |
-| fs_hot | 0 | 0.357 | 1.561 | 1.384 | 0.525 |
+| tt | 0 | 0.535 | 1.397 | 2.382 | 0.622 |
+| ss_cold | 0 | 0.985 | 1.273 | 3.186 | 0.726 |
+| ff_hot | 0 | 0.368 | 1.515 | 2.003 | 0.563 |
+| sf_cold | 0 | 0.769 | 1.259 | 2.547 | 0.642 |
+| fs_hot | 0 | 0.443 | 1.539 | 2.343 | 0.612 |
 
-The controller's outputs reached the core's pins 1.2098 to 1.2125 ns after the core's CLK over the five
+The controller's outputs reached the core's pins 1.2143 to 1.2176 ns after the core's CLK over the five
 corners (row pattern_input_arrival), since d_cosim's delay is set so that they arrive no earlier than
 T_ARR. The pattern writes only checkerboards. A word of ones written over zeros boosts the wordline
-higher, to 1.5965 V at ss, 1.32 V, -40 C and 1.596 V at fs, 1.32 V, 85 C with the MIM capacitor at its
-wcs value (bench boost_peak, signoff/koktail_crossings.toml). The whole pattern at those crossings and
-at ff, 1.08 V, 85 C reads back every bit (`make crossings-pattern`, runs/crossings-pattern.txt).
+higher, to 1.578 V at ss, 1.32 V, -40 C and 1.575 V at fs, 1.32 V, 85 C with the MIM capacitor at its
+wcs value (bench boost_peak, signoff/koktail_crossings.toml, extracted array and periphery). The whole
+pattern at those crossings and at ff, 1.08 V, 85 C read back every bit before the periphery was drawn
+(`make crossings-pattern` on 775f3a2, runs/crossings-pattern.txt), and was not run again.
 
 Inputs must reach the core within T_ARR = 1.2 ns of the rising edge and stay until T_CLOSE after the
-falling edge. With inputs arriving at T_ARR, they settle through the predecoder at least 0.908 ns
-before the access opens at every corner, the least at ff_hot (bench row_settle, schematic), and 0.461 ns
-at sf, 1.32 V, -40 C. The table below gives when
-the pins must be stable and when DOUT can be used, at each corner's own supply.
+falling edge. With inputs arriving at T_ARR, they settle through the predecoder at least 0.862 ns
+before the access opens at every corner, the least at ff_hot (bench row_settle, schematic with the drawn
+loads), and 0.410 ns at sf, 1.32 V, -40 C. On the whole extracted core the margin is larger (the table
+above), since the drawn delay line is slower. The table below gives when the pins must be stable and
+when DOUT can be used, at each corner's own supply.
 
 | Corner | Inputs stable from CLK rising (ns) | Inputs held after CLK falling (ns) | DOUT valid from CLK rising of the read (ns) | DOUT valid until CLK rising of the next read plus (ns) |
 |---|---|---|---|---|
-| tt | 1.2 | 1.028 | 3.041 | 2.609 |
-| ss_cold | 1.2 | 1.374 | 3.853 | 3.064 |
-| ff_hot | 1.2 | 0.852 | 2.714 | 2.413 |
-| sf_cold | 1.2 | 1.159 | 3.314 | 2.696 |
-| fs_hot | 1.2 | 0.973 | 2.968 | 2.609 |
+| tt | 1.2 | 1.062 | 4.165 | 3.629 |
+| ss_cold | 1.2 | 1.430 | 5.435 | 4.445 |
+| ff_hot | 1.2 | 0.876 | 3.607 | 3.239 |
+| sf_cold | 1.2 | 1.202 | 4.560 | 3.788 |
+| fs_hot | 1.2 | 1.003 | 4.031 | 3.587 |
 
 DOUT is valid T_OPEN + T_READ after the rising edge that launches a read, and stays valid until the next
 read opens, T_OPEN after its rising edge. Between the opening of a read and T_READ after it DOUT is not
@@ -262,29 +267,32 @@ the output latch opens while the read line is still precharged, so DOUT falls fo
 ss_cold before RL discharges and DOUT returns high. The controller samples DOUT at the next rising edge,
 where it is valid. A consumer that uses DOUT between edges must wait for T_OPEN + T_READ.
 
-The write time under mismatch is 1.83 ns at worst (1.34 to 1.83 ns, mean 1.53 ns, sigma 0.11 ns) over 40
-runs at ss_cold (bench write_time, schematic slice; the specification allows 3 ns). The release before
-gave 1.94 ns from other draws of the same seeds, before the slice's idle drivers were folded, which
-changed the order in which its devices draw their mismatch. That figure reads about 60 ps fast with the
-bench's 0.1 ns step limit, since the slowest cell dwells at its trip point (doc/design_notes.md). The
-read on a two-column slice under mismatch takes at most 0.990 ns over 40 runs at ss_cold and ff_hot, with
-no bit wrong (bench read_mc, schematic; 0.963 ns in the release before, other draws).
+The write time under mismatch is 1.91 ns at worst (1.39 to 1.91 ns, mean 1.61 ns, sigma 0.11 ns) over 40
+runs at ss_cold (bench write_time, schematic slice with the drawn loads and the VWL well; the
+specification allows 3 ns). The release before gave 1.83 ns with the estimated loads and a 3.7 um MIM.
+That figure reads about 60 ps fast with the bench's 0.1 ns step limit, since the slowest cell dwells at
+its trip point (doc/design_notes.md). At sf_cold the 40 runs write in 0.84 to 1.08 ns (`make
+write-time-sf`, runs/write_time_sf_cold.txt). The read on a two-column slice under mismatch takes at
+most 0.990 ns over 40 runs at ss_cold and ff_hot, with no bit wrong (bench read_mc, schematic with the
+drawn loads).
 
 ### Standby current
 
-Wordlines low, read lines precharged, the clock stopped low (bench hold_current, extracted array, the
-larger of an all-0 and an all-1 array).
+Wordlines low, read lines precharged, the clock stopped low (bench hold_current, extracted array and
+periphery, the larger of an all-0 and an all-1 array).
 
 | Corner | VDDA, array (nA) | VDD, periphery (nA) | Both (nA) |
 |---|---|---|---|
-| tt (1.2 V, 27 C) | 17.7 | 20.8 | 38.5 |
-| ff_hot (1.32 V, 85 C) | 1505 | 1334 | 2799 |
+| tt (1.2 V, 27 C) | 17.7 | 20.2 | 37.9 |
+| ff_hot (1.32 V, 85 C) | 1505 | 1329 | 2795 |
 
 Each column is the larger of the two data values, so the columns need not add up. An all-0 array draws
 the most at tt (17.7 nA from VDDA against 11.4 nA for all 1s). At ff_hot an all-1 array draws the most
 from VDDA and from both rails together, and an all-0 array the most from VDD.
 
-Against temperature, from `make hold-temperature` (runs/hold_temperature.txt, extracted array):
+Against temperature, from `make hold-temperature` (runs/hold_temperature.txt, extracted array beside the
+schematic periphery, recorded before the periphery was drawn and not run again; its VDD current at tt
+and 27 C, 20.8 nA, is 20.2 nA on the drawn core in CI):
 
 | Temperature (C) | tt VDDA (nA) | tt VDD (nA) | ff VDDA (nA) | ff VDD (nA) |
 |---|---|---|---|---|
@@ -336,7 +344,7 @@ The rest of the core's VDD current is drawn by the array's own row tails (the li
 ![Write and read at ss_cold](datasheet_waveforms.png)
 
 A write of a 1 into row 0 and the next read of that row at ss_cold, from part 1 of the pattern run at
-ss_cold in CI (extracted array, 0 bits wrong, boost peak 1.29 V, read 0.79 ns). DOUT0 starts low
+ss_cold in CI on 054cab4 (extracted array and periphery, 0 bits wrong, boost peak 1.27 V, read 0.98 ns). DOUT0 starts low
 because the part sets every output latch to the complement of the first word that it reads. WWL rises boosted
 above VDD, TAIL falls and VT lifts, and Q flips. The read discharges RL and DOUT follows.
 

@@ -547,31 +547,38 @@ and 0.43417 ns and the model's error 0.45 and 0.50%.
 ## CPU time of a CI run
 
 Every run uses one ngspice thread. The table gives the analysis time that ngspice reported in each run
-of `.ci/run` on a clean clone of 61278f1 with an empty HOME, on this machine with 8 cores, all busy (the
-model bench's minutes are the CPU time it printed), beside the same table of the run on c35d153, the
-release before. That run was on a machine of the same kind on an earlier day, where the pattern's tt
-part 1 took 949 s; here T_REF is 961.8 s, and the same part took 1021 s inside this CI run, whose
-pattern deck is that of f05ec6d.
+of `.ci/run` on a clean clone of 054cab4 with an empty HOME, on this machine with 8 cores, all busy (the
+model bench's minutes are the CPU time it printed), beside the run on 61278f1, the release before, whose
+periphery was schematic. T_REF is 961.8 s; the pattern's tt part 1 took 1021 s inside the run on
+61278f1 and 991 s, with the extracted periphery, inside this one.
 
-| Runs | Count | CPU minutes on c35d153 | CPU minutes on 61278f1 | What changed |
+| Runs | Count | CPU minutes on 61278f1 | CPU minutes on 054cab4 | What changed |
 |---|---|---|---|---|
-| pattern part, whole core with the controller, extracted array, 34 cycles | 10 | 162 | 175.7 (16.8 to 18.7 each) | nothing; the same deck ran 6 to 10% slower on this day |
-| write_time_mc, write slice, 17 cycles | 40 | 94 | 66.8 (1.57 to 1.84 each) | idle drivers folded |
-| model, block benches, 40 N-curves, Icarus and the whole-core reference | 5 | 43 | 38.3 (7.3 to 8.0 each) | read-only decks at 0.5 ns steps, write path on the folded slice |
-| read_mc, two-column slice | 80 | 28 | 24.5 | idle rows' drivers folded |
-| retention, retention_0v7 and retention_mc, two-row slice | 50 | 26 | 23.1 | idle drivers folded |
-| row_periph (now row_settle) and the short_delay_line fault's reruns | 10 | 12 | 7.0 | the settle margin on the first three cycles |
-| array_row | 3 | 8 | 7.9 | nothing |
-| boost_peak and the settle margin at the crossings (koktail_crossings) | 4 | 8 | 6.9 | row_settle |
-| read_access, hold_current, array_hold | 5 | 5 | 4.9 | nothing |
-| hold_margin (DC), flow (OpenROAD, two threads) and logic_bench (Icarus) | 87 | 2 | not taken apart | nothing |
+| pattern part, whole core with the controller, 34 cycles | 10 | 175.7 | 167.1 (16.2 to 17.1 each) | extracted periphery beside the extracted array |
+| write_time_mc, write slice, 17 cycles | 40 | 66.8 | 58.7 | drawn loads and the VWL well in the slice |
+| model: reads on the whole core at three supplies, writes, 40 N-curves, Icarus | 5 | 38.3 | 31.2 (5.9 to 6.6 each) | reads on the whole core, no separate reference run |
+| read_mc, two-column slice | 80 | 24.5 | 20.2 | drawn loads |
+| retention, retention_0v7 and retention_mc, two-row slice | 50 | 23.1 | 20.2 | drawn loads and the well |
+| row_settle and the short_delay_line fault's reruns | 10 | 7.0 | 6.1 | drawn loads |
+| array_row, now on the extracted core alone (koktail_core) | 3 | 7.9 | 8.6 | the whole core extracted |
+| boost_peak and the settle margin at the crossings (koktail_crossings) | 4 | 6.9 | 6.9 | extracted periphery |
+| read_access, hold_current, array_hold | 5 | 4.9 | 4.8 | extracted periphery |
+| hold_margin (DC), flow (OpenROAD, two threads), logic_bench (Icarus), layout, DRC, LVS and extraction | | not taken apart | not taken apart | four configurations' layout checks |
 
-That is about 355 CPU-minutes of analysis, against 368.7 minutes (22122.7 s) of user CPU that
-`/usr/bin/time -v` gave for the whole run, 23.0 T_REF. The release before took 396 minutes, 24.7 T_REF
-against today's T_REF (25.0 against its own day's 949 s). The run took 50 minutes 6 seconds of wall time:
-0.6 for the build and the tests, 46.2 for koktail.toml (its spec 44.7, its faults 1.5) and 3.2
-for koktail_crossings and kt_array side by side. Every configuration ran as `signoff run --release` and
-said SIGNOFF PASS.
+That is about 324 CPU-minutes of analysis against 334.4 minutes (20061.1 s) of user CPU that
+`/usr/bin/time -v` gave for the whole run, 20.9 T_REF, against 23.0 for the run on 61278f1. The run took
+47 minutes 39 seconds of wall time: 0.8 for the build and the tests, 40.6 for koktail.toml and 6.2 for
+koktail_core, koktail_crossings and kt_array side by side. Every configuration ran as `signoff run
+--release` and said SIGNOFF PASS. The benches' times fell although their circuits grew. read_access at
+ss_cold took 106 s with the schematic periphery and 115 s with the extracted one, each run alone earlier
+in the day, and 104 s inside this CI run, so part of the fall is the machine: the CPU time of one run is
+not steady to better than about 10% here.
+
+**The budget of 20 T_REF was not reached, by 0.9 T_REF.** The drawn periphery cost little: the pattern
+parts and read_access run at about the same speed with the extracted periphery as without it. The one cut
+made with it is the model bench's, whose three whole-core reads replace a one-column read path and its
+separate reference run. The attempts of the release before (below) hold for the rest; the pattern parts
+alone take 10.4 T_REF.
 
 **The budget of 18 T_REF was not reached.** Three attempts are recorded above (Cost of the benches
 against T_REF): the devices and transients that no figure needs (the folded drivers, row_settle, the
