@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Writes koktail_core.spice (the whole core) and koktail_slices.spice (cores with only some rows drawn
-as cells, for the mismatch and retention benches)."""
+"""Writes koktail_core.spice (the whole core), koktail_slices.spice (cores with only some rows drawn as cells,
+for the mismatch and retention benches) and kt_rowdec_wired.spice (the row decoder of the block benches)."""
 
+import itertools
 import re
 from pathlib import Path
 
@@ -218,7 +219,8 @@ def core_slice(name, words, reads=True):
 
 def wired_decoder():
     """kt_rowdec for the block benches, flat, with the estimated wire of its shared lines and the VWL well."""
-    ports = [line for line in ROWDEC.read_text().split(".subckt kt_rowdec", 1)[1].splitlines()[1:] if line.startswith("+")]
+    after = ROWDEC.read_text().split(".subckt kt_rowdec", 1)[1].splitlines()[1:]
+    ports = list(itertools.takewhile(lambda line: line.startswith("+"), after))
     return [
         "* koktail row decoder for the block benches: kt_rowdec with estimated wire loads and the VWL well",
         BANNER,
