@@ -52,14 +52,14 @@ def model_cycles():
             ("idle", ONES, 0xFFFF)]
 
 
-# The read-path bench and the whole-core reference write no cell, so their step may grow to 0.5 ns between
-# edges, as read_mc's does; the 0.1 ns limit of the other decks is for a written cell's flip. At tt the read
-# path's times moved by at most 1.9 ps against 0.1 ns, less than 0.1 ns moved them against 0.05 ns (4.5 ps).
+# The whole-core reads write no cell, so their step may grow to 0.5 ns between edges, as read_mc's does; the
+# 0.1 ns limit of the other decks is for a written cell's flip. At tt the read path's times moved by at most
+# 1.9 ps against 0.1 ns, less than 0.1 ns moved them against 0.05 ns (4.5 ps).
 READ_STEP = 0.5e-9
 
 
 def read_cycles():
-    """Reads of the read-path bench and the whole-core reference, on states set by .ic; the first is not timed."""
+    """Reads of the whole-core read bench, on states set by .ic; the first is not timed."""
     return [("read", ZEROS, 0), ("read", ONES, 0xFFFF), ("read", ZEROS, 0), ("idle", ZEROS, 0)]
 
 
