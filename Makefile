@@ -77,7 +77,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 layout: $(DRAWN:%=build/gds/%.gds) build/lef/koktail_core.lef
 
-# Each script runs Magic's DRC and exits non-zero on any error, after writing its GDS.
+# Each script runs Magic's DRC and exits non-zero on any error, after writing its GDS (the core's script
+# runs none, and writes the LEF too).
 define magic_run
 	@mkdir -p build/gds build/lef
 	$(MAGIC) $< || { rm -f $@; exit 1; }
@@ -86,18 +87,15 @@ endef
 
 build/gds/kt_array.gds: layout/kt_array.tcl
 	$(magic_run)
-build/gds/kt_wldrv.gds: build/gds/kt_rowdrv.gds
-build/gds/kt_rowdrv.gds: layout/kt_wldrv.tcl
+build/gds/kt_rowdrv.gds build/gds/kt_wldrv.gds &: layout/kt_wldrv.tcl
 	$(magic_run)
-build/gds/kt_column.gds: build/gds/kt_columns.gds
-build/gds/kt_columns.gds: layout/kt_column.tcl
+build/gds/kt_columns.gds build/gds/kt_column.gds &: layout/kt_column.tcl
 	$(magic_run)
 build/gds/kt_control.gds: layout/kt_control.tcl
 	$(magic_run)
 build/gds/koktail_periphery.gds: layout/koktail_periphery.tcl build/gds/kt_rowdrv.gds build/gds/kt_columns.gds build/gds/kt_control.gds
 	$(magic_run)
-build/lef/koktail_core.lef: build/gds/koktail_core.gds
-build/gds/koktail_core.gds: layout/koktail_core.tcl build/gds/kt_array.gds build/gds/koktail_periphery.gds
+build/gds/koktail_core.gds build/lef/koktail_core.lef &: layout/koktail_core.tcl build/gds/kt_array.gds build/gds/koktail_periphery.gds
 	$(magic_run)
 
 # Our own LU.b and wide-metal spacing measurement on every drawn GDS; any violation fails.
