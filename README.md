@@ -229,7 +229,7 @@ with `-I model/params` and `-g2012`, and VDD and VDDA as real variables in volts
 | doc/ | the datasheet with its plots and their script, design notes, the design review and the layout picture |
 
 Regular netlists and decks (cells/kt_row.spice, cells/kt_row_wired.spice, cells/kt_array.spice,
-netlist/*.spice, the decks of pattern, boost_peak, read_access, write_time, retention, retention_hold,
+netlist/koktail_*.spice, netlist/kt_rowdec_wired.spice, the decks of pattern, boost_peak, read_access, write_time, retention, retention_hold,
 hold_current, array_hold, read_mc, array_row, retention_current and retention_blocks, and the controller's stimulus files
 benches/pattern_part1.stim and pattern_part2.stim) are written by the scripts beside them and say so in
 their first lines. `make netlists` writes build/netlists/kt_wldrv_fold.spice, the wordline driver with
