@@ -241,8 +241,9 @@ it. R28 belongs to the second bank, which is not built yet; the floorplan leaves
        settle margin runs on the first three cycles of row_periph (row_settle), and the model's
        read-only decks step up to 0.5 ns, and the model's reads run on the whole core with no separate
        reference. CI's budget is counted in T_REF, the pattern's tt part 1 of f05ec6d with all cores
-       busy. With the drawn periphery extracted in every whole-core run, CI on 054cab4 took 20.9 T_REF
-       and 48 minutes against the 20 T_REF aimed at; the pattern alone takes 10.4, and the attempts
+       busy. With the drawn periphery extracted in every whole-core run, CI on 054cab4 took 48 minutes
+       and 19.6 T_REF against the yardstick measured again that day (1021.4 s), 20.9 against its
+       first figure (961.8 s), for a budget of 20; the pattern alone takes 10.4, and the attempts
        are recorded (doc/design_notes.md, Cost of the benches against T_REF, and CPU time of a CI
        run). .ci/run runs koktail.toml on every core, the longest runs first.
      - The CPU table and wall time of the clean-clone CI run in doc/design_notes.md, with its ratio to

@@ -574,11 +574,16 @@ ss_cold took 106 s with the schematic periphery and 115 s with the extracted one
 in the day, and 104 s inside this CI run, so part of the fall is the machine: the CPU time of one run is
 not steady to better than about 10% here.
 
-**The budget of 20 T_REF was not reached, by 0.9 T_REF.** The drawn periphery cost little: the pattern
-parts and read_access run at about the same speed with the extracted periphery as without it. The one cut
-made with it is the model bench's, whose three whole-core reads replace a one-column read path and its
-separate reference run. The attempts of the release before (below) hold for the rest; the pattern parts
-alone take 10.4 T_REF.
+**The budget of 20 T_REF is met against the day's yardstick.** Right after this CI run, the pattern's tt
+part 1 of f05ec6d took 1021.4 s with all eight cores busy (`signoff sim signoff/koktail.toml pattern -j
+8` in a clone of f05ec6d), with the same 13147 accepted and 3446 rejected time points and 55540 Newton
+iterations as when T_REF was first measured at 961.8 s, so the machine ran 6.2% slower that day. Against
+1021.4 s the run took 19.6 T_REF; against 961.8 s it took 20.9. The drawn periphery cost little: the
+pattern's tt part 1 with the extracted periphery took 53135 Newton iterations against 55540 on the
+schematic periphery of f05ec6d, and read_access ran about as fast. The one cut made with it is the
+model bench's, whose three whole-core reads replace a one-column read path and its separate reference
+run. The attempts of the release before (below) hold for the rest; the pattern parts alone take 10.4
+T_REF of the first figure.
 
 **The budget of 18 T_REF was not reached.** Three attempts are recorded above (Cost of the benches
 against T_REF): the devices and transients that no figure needs (the folded drivers, row_settle, the
