@@ -4,13 +4,12 @@ blocks idle on their own VDD sources."""
 
 from pathlib import Path
 
+import gen_hold_current as hold
 import kt_drive as drive
 
 HERE = Path(__file__).resolve().parent
 ROWDEC = HERE.parent / "cells" / "kt_rowdec.spice"
-SETTLE = 1e-6
-STOP = 2e-6
-DATA = {"zeros": 0x0000, "ones": 0xFFFF}
+SETTLE, STOP, DATA = hold.SETTLE, hold.STOP, hold.DATA
 
 # block supplies of retention_blocks.sp, besides the columns' own for each data value
 BLOCKS = ["wldrv", "phase", "predec", "boost", "replica"]
@@ -35,20 +34,7 @@ def columns(name):
 
 
 def core_deck():
-    body = ["* controller outputs parked: clock low, CE low"]
-    body += [f"r{pin} {pin} 0 1k" for pin in ["clk", *drive.INPUTS]]
-    for name, value in DATA.items():
-        core = drive.core(supply=f"vdd_{name}", array_supply=f"vdda_{name}", suffix=f"_{name}")
-        states = drive.cell_states({word: value for word in range(drive.WORDS)}, f"xarray_{name}")
-        body += [
-            "",
-            f"* core holding all {value & 1}, its array at vret",
-            f"vvdd_{name} vdd_{name} 0 {{vdd}}",
-            f"vvdda_{name} vdda_{name} 0 {{vret}}",
-            *core,
-            *(f"xload_{name}{bit} dout{bit}_{name} 0 cparasitic c=10f" for bit in range(drive.BITS)),
-            *(line.replace("{vdd}", "{vret}") for line in states),
-        ]
+    body = hold.idle_cores("{vret}", ", its array at vret")
     sources = [f"vvdd_{name}" for name in DATA] + [f"vvdda_{name}" for name in DATA]
     return drive.deck("koktail retention current: both supplies of idle cores with VDDA at vret", "gen_retention_current.py",
                       body, STOP, [], "retention_current.raw", max_step=10e-9, currents=sources, usage=drive.COUNTS)
