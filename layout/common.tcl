@@ -18,6 +18,20 @@ proc row_y {word y} {
     return [expr {$word * $height + $y}]
 }
 
+# each cell's storage node Q, named as the flattened schematic names it (xr3.xc5.q is xr3_xc5_q, behind
+# prefix), so that testbenches can still set and probe it when the layout does not match
+proc cell_labels {prefix} {
+    global words bits width
+    for {set word 0} {$word < $words} {incr word} {
+        set y1 [row_y $word 0.94]
+        set y2 [row_y $word 1.10]
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set x [expr {$bit * $width}]
+            tag ${prefix}xr${word}_xc${bit}_Q m1 [expr {$x + 0.69}] [expr {min($y1, $y2)}] [expr {$x + 0.85}] [expr {max($y1, $y2)}]
+        }
+    }
+}
+
 # getcell puts the lower left corner of the (flipped) bounding box at the box
 proc place {cell x y flip} {
     global bounds

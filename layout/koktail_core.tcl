@@ -63,13 +63,8 @@ for {set word 0} {$word < $words} {incr word} {
         set y2 [row_y $word $high]
         tag $name$word m2 63.30 [expr {min($y1, $y2)}] 63.50 [expr {max($y1, $y2)}]
     }
-    set y1 [row_y $word 0.94]
-    set y2 [row_y $word 1.10]
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        set x [expr {$bit * $width}]
-        tag xarray_xr${word}_xc${bit}_Q m1 [expr {$x + 0.69}] [expr {min($y1, $y2)}] [expr {$x + 0.85}] [expr {max($y1, $y2)}]
-    }
 }
+cell_labels xarray_
 
 # output
 # No Magic DRC here: Magic rebuilds the implants and markers of the array's tail from the GDS it

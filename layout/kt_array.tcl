@@ -218,16 +218,8 @@ for {set word 0} {$word < $words} {incr word} {
     tag xr${word}_VT m2 [expr {$right + 0.10}] [expr {min($y1, $y2)}] [expr {$right + 0.50}] [expr {max($y1, $y2)}]
 }
 
-# storage nodes, named as the flattened schematic names them (xr3.xc5.q is xr3_xc5_q),
-# so that testbenches can still set and probe them when the layout does not match
-for {set word 0} {$word < $words} {incr word} {
-    set y1 [row_y $word 0.94]
-    set y2 [row_y $word 1.10]
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        set x [expr {$bit * $width}]
-        tag xr${word}_xc${bit}_Q m1 [expr {$x + 0.69}] [expr {min($y1, $y2)}] [expr {$x + 0.85}] [expr {max($y1, $y2)}]
-    }
-}
+# storage nodes
+cell_labels ""
 
 # checks and output
 select top cell
