@@ -111,7 +111,7 @@ def well_junction(node):
 
 
 def consumers():
-    """DOUT loads: a flop input and its wire each."""
+    """DOUT loads: one kit buffer input on each DOUT, the buffer's output on 2 fF."""
     lines = [f"xload{bit} dout_load{bit} dout{bit} vdd 0 sg13g2_buf_1" for bit in range(BITS)]
     return lines + [f"xwload{bit} dout_load{bit} 0 cparasitic c=2f" for bit in range(BITS)]
 

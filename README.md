@@ -68,7 +68,7 @@ Rows of the specification (signoff/koktail.limits.toml), worst over the corners 
 | pattern_tt | 0 bits wrong | 0 | tt, both parts | pattern | extracted array and periphery |
 | pattern | 0 bits wrong, extracted array | 0 | all five corners, both parts | pattern | extracted array and periphery |
 | read_access | at most 6 ns, extracted array | 0.990 ns | ss_cold | read_access | extracted array and periphery |
-| write_time_mc | at most 3 ns in 40 mismatch runs | 1.91 ns (1.39 to 1.91 ns) | ss_cold, 40 runs | write_time | schematic slice with the drawn loads and the VWL well |
+| write_time_mc | at most 3 ns in 40 mismatch runs | 1.91 ns (1.39 to 1.91 ns) | ss_cold, 40 runs | write_time | schematic one-row slice with loads estimated from the drawn wiring and the VWL well; the drawn core writes slower |
 | retention | 0 bits wrong after a hold at 0.85 V | 0 | all five corners | retention | schematic slice |
 | retention_mc | 0 bits wrong after a hold at 0.85 V, 40 mismatch runs | 0 | ff_hot, 40 runs | retention | schematic slice |
 | hold_current_tt | at most 150 nA | 17.7 nA | tt | hold_current | extracted array and periphery |
@@ -108,7 +108,8 @@ Rows of our own (signoff/koktail.toml unless named), from the design review:
 
 The pattern, read_access, hold_current, boost_peak and the model's reads hold the extracted array and
 the extracted periphery side by side, array_row the extracted core, and array_hold the extracted array
-alone. The others run on schematics.
+alone. The others run on schematics. In the whole-core benches each DOUT drives one sg13g2_buf_1 input,
+the load for which read_access and the model's read time hold, and a heavier load reads slower.
 
 The model's V_RETAIN comes from 40 mismatch N-curves of one cell at each corner, extended to the worst
 of 256 cells (model/params/ says how). The model bench in CI derived 0.240 V (tt, ss_cold), 0.245 V
@@ -133,8 +134,9 @@ ff 1.08 V 85 C, ss 1.32 V -40 C and fs 1.32 V 85 C with the MIM at wcs, on the t
 back every bit (boost peak 1.580 V, input arrival at least 1.2109 ns). `make retention-level` held both
 values in all 40 mismatch runs at fs_hot with VDDA at 0.402 V, 50 mV above the model's level there
 (1 ms hold), on the tree of 775f3a2, whose retention slice still had its sixteen drivers. The write-time
-walk at sf_cold (`make write-time-sf` on the tree of e158cbc, with the drawn loads, the VWL well and the
-5.1 um MIM) wrote every bit in all 40 mismatch runs, 0.84 to 1.08 ns. `make retention-current`
+walk at sf_cold (`make write-time-sf` on the tree of e158cbc, on the schematic slice with loads estimated
+from the drawn wiring, the VWL well and the 5.1 um MIM) wrote every bit in all 40 mismatch runs, 0.84 to
+1.08 ns. `make retention-current`
 (runs/retention_current.txt, on the tree of 33096f9) gives both rails with VDDA at 0.85, 0.7 and 0.5 V
 and the periphery's share block by block (doc/datasheet.md, Retention current). The records
 crossings-*, retention_level, retention_sweep and hold_temperature were made before the periphery was

@@ -23,7 +23,7 @@ March C- self-test (kt_bist) with a pause for the retention test.
 | Temperature | -40 to 85 C | |
 | Clock | up to 50 MHz; read data one cycle after the command | |
 | Read access, RWL at 50% to DOUT valid | 0.990 ns at ss_cold (limit 6 ns) | read_access, extracted array and periphery |
-| Write time, WWL to Q at 90% | 1.91 ns, worst of 40 mismatch runs at ss_cold (limit 3 ns) | write_time, schematic slice with the drawn loads |
+| Write time, WWL to Q at 90% | 1.91 ns on the schematic slice, worst of 40 mismatch runs at ss_cold (limit 3 ns, on schematic transistors). The drawn core writes slower | write_time, schematic one-row slice with loads estimated from the drawn wiring |
 | Array hold current (VDDA) | 17.7 nA at tt, 1.51 uA at ff_hot (limits 150 nA and 4 uA) | hold_current, extracted array and periphery; array_hold, extracted array alone |
 | Standby current, both rails | 37.9 nA at tt, 2.79 uA at ff_hot | hold_current, extracted array and periphery |
 | Retention | both values kept at VDDA = 0.85 V and 0.7 V at every corner; data lost below 0.24 to 0.352 V (model) | retention, schematic slice; model bench |
@@ -51,7 +51,7 @@ from the drawn core (build/lef/koktail_core.lef) gives every pin's rectangle.
 | WE | in | high for a write, low for a read |
 | A[3:0] | in | word address |
 | DIN[15:0] | in | write data |
-| DOUT[15:0] | out | read data, held from the end of a read to the next read |
+| DOUT[15:0] | out | read data, held from the end of a read to the next read. T_READ, the read access time and the model's read time hold for one sg13g2_buf_1 input on each DOUT, and a heavier load reads slower |
 | VDD | supply | periphery supply, 1.08 to 1.32 V |
 | VDDA | supply | array supply, equal to VDD for an access, down to the retention level in standby |
 | VSS | ground | |
@@ -79,7 +79,11 @@ The core has no input register. The controller launches CE, WE, A and DIN at the
 and they must reach the core's pins by T_ARR = 1.2 ns after that edge. The core opens the access a fixed
 delay after the rising edge (T_OPEN below), long enough for inputs that arrive at T_ARR to settle
 through the address predecoder, and keeps it open while CLK is high. Every input must then stay
-unchanged until the access has closed, shortly after the falling edge.
+unchanged for at least T_CLOSE after the falling edge. That hold time is a minimum with nothing to
+spare. T_CLOSE is taken on the schematic slice, and on the drawn core the write wordline is still
+falling at T_CLOSE. The write drivers follow CE, WE and DIN until the replica wordline has fallen, so
+an input that changes earlier moves the bitlines of the row that is closing and can overwrite the word
+just written.
 
 ```
              rising edge                          falling edge           next rising edge
@@ -100,8 +104,8 @@ skewed inverter senses the read line and a latch passes the result to DOUT, whic
 next read opens. The consumer samples DOUT at the next rising edge, so a read has one cycle of
 latency. A write drives the write bitlines from DIN, raises the boosted write wordline and turns the
 row's tail off, so the row's virtual ground lifts and every cell of the row takes its bit. At the
-falling edge the tail turns on again before the write wordline falls, and the bitlines stay put until
-the wordline is low. A stopped clock idles low, which is the precharged idle state.
+falling edge the tail turns on again before the write wordline falls, and with DIN held the bitlines
+stay put until the wordline is low. A stopped clock idles low, which is the precharged idle state.
 
 The macro has no bit mask. A partial write would leave the unwritten cells of the row under the lifted
 virtual ground.
@@ -196,11 +200,16 @@ it was written, build/flow_work/sim).
 
 ### Timing
 
-The model's parameters at each corner's own supply, from the model bench: reads on the whole core with
-the extracted array and periphery, writes on a schematic one-row slice with the drawn loads. model/params
-holds them at 1.08, 1.2 and 1.32 V for each corner, and the model interpolates between those points.
+The model's parameters at each corner's own supply, from the model bench. T_OPEN and T_READ come from
+reads on the whole core with the extracted array and periphery and the DOUT load of the pin table.
+T_WRITE and T_CLOSE come from writes on a schematic one-row slice whose loads are estimated from the
+drawn wiring. The drawn core writes slower than the slice, and its write wordline falls later, so both
+are shorter than on the drawn core. No bench times a write on the extracted core. The model flags a
+write whose CLK falls less than T_WRITE after the wordline opens, so with these figures it accepts a
+shorter high phase than the drawn core needs. model/params holds the parameters at 1.08, 1.2 and
+1.32 V for each corner, and the model interpolates between those points.
 
-| Corner | VDD (V) | T_OPEN, CLK to wordline (ns) | T_READ, RWL to DOUT (ns) | T_WRITE, WWL to Q at 90% (ns) | T_CLOSE, CLK falling to wordline low (ns) |
+| Corner | VDD (V) | T_OPEN, CLK to wordline (ns) | T_READ, RWL to DOUT (ns) | T_WRITE, WWL to Q at 90% (ns) | T_CLOSE, CLK falling to WWL below 10% on the schematic slice (ns) |
 |---|---|---|---|---|---|
 | tt | 1.20 | 3.629 | 0.536 | 0.615 | 1.062 |
 | ss_cold | 1.08 | 4.445 | 0.990 | 1.310 | 1.430 |
@@ -245,14 +254,15 @@ wcs value (bench boost_peak, signoff/koktail_crossings.toml, extracted array and
 pattern at those crossings and at ff, 1.08 V, 85 C read back every bit before the periphery was drawn
 (`make crossings-pattern` on 775f3a2, runs/crossings-pattern.txt), and was not run again.
 
-Inputs must reach the core within T_ARR = 1.2 ns of the rising edge and stay until T_CLOSE after the
-falling edge. With inputs arriving at T_ARR, they settle through the predecoder at least 0.862 ns
-before the access opens at every corner, the least at ff_hot (bench row_settle, schematic with the drawn
-loads), and 0.410 ns at sf, 1.32 V, -40 C. On the whole extracted core the margin is larger (the table
-above), since the drawn delay line is slower. The table below gives when the pins must be stable and
-when DOUT can be used, at each corner's own supply.
+Inputs must reach the core within T_ARR = 1.2 ns of the rising edge and stay for at least T_CLOSE after
+the falling edge, a minimum with nothing to spare (Operation). With inputs arriving at T_ARR, they
+settle through the predecoder at least 0.862 ns before the access opens at every corner, the least at
+ff_hot (bench row_settle, schematic with loads estimated from the drawn wiring), and 0.410 ns at sf,
+1.32 V, -40 C. On the whole extracted core the margin is larger (the table above), since the drawn delay
+line is slower. The table below gives when the pins must be stable and when DOUT can be used, at each
+corner's own supply.
 
-| Corner | Inputs stable from CLK rising (ns) | Inputs held after CLK falling (ns) | DOUT valid from CLK rising of the read (ns) | DOUT valid until CLK rising of the next read plus (ns) |
+| Corner | Inputs stable from CLK rising (ns) | Inputs held after CLK falling, at least (ns) | DOUT valid from CLK rising of the read (ns) | DOUT valid until CLK rising of the next read plus (ns) |
 |---|---|---|---|---|
 | tt | 1.2 | 1.062 | 4.165 | 3.629 |
 | ss_cold | 1.2 | 1.430 | 5.435 | 4.445 |
@@ -267,14 +277,17 @@ the output latch opens while the read line is still precharged, so DOUT falls fo
 ss_cold before RL discharges and DOUT returns high. The controller samples DOUT at the next rising edge,
 where it is valid. A consumer that uses DOUT between edges must wait for T_OPEN + T_READ.
 
-The write time under mismatch is 1.91 ns at worst (1.39 to 1.91 ns, mean 1.61 ns, sigma 0.11 ns) over 40
-runs at ss_cold (bench write_time, schematic slice with the drawn loads and the VWL well; the
-specification allows 3 ns). The release before gave 1.83 ns with the estimated loads and a 3.7 um MIM.
-That figure reads about 60 ps fast with the bench's 0.1 ns step limit, since the slowest cell dwells at
-its trip point (doc/design_notes.md). At sf_cold the 40 runs write in 0.84 to 1.08 ns (`make
-write-time-sf`, runs/write_time_sf_cold.txt). The read on a two-column slice under mismatch takes at
-most 0.990 ns over 40 runs at ss_cold and ff_hot, with no bit wrong (bench read_mc, schematic with the
-drawn loads).
+On the schematic slice the write time under mismatch is 1.91 ns at worst (1.39 to 1.91 ns, mean 1.61 ns,
+sigma 0.11 ns) over 40 runs at ss_cold (bench write_time, one-row slice with loads estimated from the
+drawn wiring and the VWL well; the specification's row is on schematic transistors and allows 3 ns).
+The release before gave 1.83 ns with the estimated loads and a 3.7 um MIM. That figure reads about
+60 ps fast with the bench's 0.1 ns step limit, since the slowest cell dwells at its trip point
+(doc/design_notes.md). At sf_cold the 40 runs on the same slice write in 0.84 to 1.08 ns (`make
+write-time-sf`, runs/write_time_sf_cold.txt). The drawn core writes slower than these slice figures,
+because on it the write assist (ASSIST, the row's TAIL, the lift of VT and the boost kick) comes later
+after WWL opens. The read on a two-column slice under mismatch takes at most 0.990 ns over 40 runs at
+ss_cold and ff_hot, with no bit wrong (bench read_mc, schematic with loads estimated from the drawn
+wiring).
 
 ### Standby current
 
