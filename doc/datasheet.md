@@ -104,8 +104,8 @@ skewed inverter senses the read line and a latch passes the result to DOUT, whic
 next read opens. The consumer samples DOUT at the next rising edge, so a read has one cycle of
 latency. A write drives the write bitlines from DIN, raises the boosted write wordline and turns the
 row's tail off, so the row's virtual ground lifts and every cell of the row takes its bit. At the
-falling edge the tail turns on again before the write wordline falls, and with DIN held the bitlines
-stay put until the wordline is low. A stopped clock idles low, which is the precharged idle state.
+falling edge the tail turns on again before the write wordline falls, and with CE, WE and DIN held the
+bitlines stay put until the wordline is low. A stopped clock idles low, which is the precharged idle state.
 
 The macro has no bit mask. A partial write would leave the unwritten cells of the row under the lifted
 virtual ground.

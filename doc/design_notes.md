@@ -586,8 +586,8 @@ run. The attempts of the release before (below) hold for the rest; the pattern p
 T_REF of the first figure.
 
 **A later run on a slower day.** `.ci/run` on a clean clone of 269e871 with an empty HOME was green in
-65 minutes 16 seconds of wall time and 27328.7 s (455.5 minutes) of user CPU, and every figure that the
-README quotes came out the same. Its pattern tt part 1 took 1328.9 s of analysis with 53135 Newton
+65 minutes 16 seconds of wall time and 27328.7 s (455.5 minutes) of user CPU, and every figure of its four
+reports' figure lists came out as the README quotes it. Its pattern tt part 1 took 1328.9 s of analysis with 53135 Newton
 iterations, the count given above for the extracted periphery, against 991 s in the run on 054cab4, so
 the machine ran about 34% slower that day. The yardstick of f05ec6d was not run again on that day, so
 this run has no T_REF multiple of its own day. Against the first figure, 961.8 s, it took 28.4 T_REF.
